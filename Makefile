@@ -1,0 +1,57 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := preamp bias shaper_fast shaper_slow discri trackhold lvlup lvldn
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+# Loop cuts for the stability bench: CELL NET INSTANCE:PIN...
+CUT_preamp := X $(foreach k,1 2 3 4 5 6 7 8,XMU$(k):1)
+CUT_bias := OUT XMREF:2
+CUT_shaper_fast := SUM XM1:2
+CUT_shaper_slow := SUM XM1:2
+LOOPS := preamp bias shaper_fast shaper_slow
+LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
+
+.PHONY: all cells loops typical test check signoff clean
+
+all: cells loops logic
+
+include rtl/logic.mk
+
+cells: $(CELL_NETLISTS)
+
+# xschem exits with no netlist when HOME has no .xschem, and clashes when several start at once
+# unless each keeps its undo buffer in memory.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/cells -N $*.spice $(CURDIR)/$<
+	@grep -q '^.subckt $* ' $@ || (echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1)
+
+loops: $(LOOP_NETLISTS)
+
+build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
+	python3 measure/loopbreak.py $< $* --net $(word 1,$(CUT_$*)) \
+		--pins $(subst $(space),$(comma),$(wordlist 2,99,$(CUT_$*))) -o $@
+
+typical: all
+	signoff sim signoff/channel.toml channel --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/channel.toml
+
+clean:
+	rm -rf build
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Tests of the measurement and build code, then the whole sign-off; the open items last.
+check: all
+	python3 -m pytest -q tests
+	@status=0; signoff run signoff/channel.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,0 +1,39 @@
+Held charge gain over the 16 gain codes, 0.8 pC each, a fresh transient of the front end per code
+.include $ROOT/benches/testbed.spice
+.include $ROOT/netlist/frontend.spice
+
+.param t_q=0.1u b0=0 b1=0 b2=0 b3=0
+
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VB0 GS0 0 {b0*vddd}
+VB1 GS1 0 {b1*vddd}
+VB2 GS2 0 {b2*vddd}
+VB3 GS3 0 {b3*vddd}
+VHIGH HIGH 0 {vddd}
+VTRK TRACKS 0 pwl(0 {vddd} {t_q+hold_delay} {vddd} {t_q+hold_delay+1n} 0)
+
+CDET IN 0 20p
+XQ IN anode q=0.8p t0={t_q}
+XFE IN GS0 GS1 GS2 GS3 HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
+
+.options method=gear reltol=1e-4
+.control
+save v(outq) v(tracks) v(xq.mon)
+let code = 0
+while code < 16
+  let bit0 = code % 2
+  let bit1 = floor(code / 2) % 2
+  let bit2 = floor(code / 4) % 2
+  let bit3 = floor(code / 8) % 2
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  tran 0.2n 0.6u 0 0.5n
+  wrdata gaincode_{$&code}.txt v(tracks) v(outq) v(xq.mon)
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+Power of both supplies awake at gain codes 0 and 15, then asleep with the clock running
+.include $ROOT/benches/testbed.spice
+.include $ROOT/netlist/frontend.spice
+.include $ROOT/netlist/channel.spice
+.include $ROOT/build/logic/sequencer.spice
+
+.param t_wake=0.2u t_code=2.5u t_sleep=4.0u
+
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0 {t_sleep} 0 {t_sleep+1n} {vddd})
+VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+VG GS 0 pwl(0 0 {t_code} 0 {t_code+1n} {vddd})
+VLOW LOW 0 0
+
+CDET IN 0 20p
+XRIG IN PDS CLKS LOW GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
+
+.options method=gear reltol=1e-4
+.control
+save i(vdda) i(vddd) v(vdda) v(vddd)
+tran 1n 7u 0 2n
+* active windows end before the next change, the sleep window starts 2 us into sleep
+let power = -(i(vdda) * v(vdda) + i(vddd) * v(vddd)) * 1e3
+let sleep_current = -(i(vdda) + i(vddd)) * 1e6
+meas tran p_code0_mw avg power from=1.5u to=2.4u
+meas tran p_code15_mw avg power from=3.0u to=3.9u
+let sleep_vdda = -i(vdda) * 1e6
+meas tran pd_vdda_ua avg sleep_vdda from=6.0u to=7.0u
+meas tran pd_ua avg sleep_current from=6.0u to=7.0u
+let active = p_code0_mw
+if p_code15_mw > p_code0_mw
+  let active = p_code15_mw
+end
+echo "active_mw = $&active"
+.endc
+.end

@@ -1,0 +1,71 @@
+* ANODE
+* Gaussian current of 5 ns FWHM leaving IN, its charge q exact. MON carries the pulse shape
+* with a peak of 1 V so that the measurement finds each pulse whatever its charge.
+.subckt anode IN q=160f t0=1u
+.param sigma=2.12330n
+BMON MON 0 V = exp(-((time-{t0})*(time-{t0}))/(2*{sigma}*{sigma}))
+BQ IN 0 I = {q/(sigma*2.50662827)}*v(MON)
+.ends
+
+* LOGIC DRIVE
+* Bench logic enters through a kit buffer, so the channel sees real edges
+.subckt drive SRC OUT VDDD VSSD
+XBUF OUT SRC VDDD VSSD sg13g2_buf_1
+.ends
+
+* LOGIC LOAD
+.subckt load IN VDDD VSSD
+XINV OUT IN VDDD VSSD sg13g2_inv_1
+.ends
+
+* CONTROL AT 3.3 V
+.subckt ctl SRC OUT_H VDDD VDDA VSS
+XBUF LOW SRC VDDD VSS sg13g2_buf_1
+XLUP LOW OUT_H VDDD VDDA VSS lvlup
+.ends
+
+* SETTINGS
+* One threshold and one hold delay serve every corner and sample
+.param vth_set=1.29
+.param hold_delay=100n
+
+* CHANNEL RIG
+* References through 1 kohm, logic through kit buffers, OUTQ into 5 pF, TRIG and READY into
+* kit inverters. Sources named *S are the ideal bench levels ahead of the buffers.
+.subckt rig IN PDS CLKS HOLDS GS0 GS1 GS2 GS3 TRIG READY OUTQ VDDA VDDD
+VREF0 VREF0 0 1.2
+RREF VREF0 VREF 1k
+VTH0 VTH0 0 {vth_set}
+RTH VTH0 VTH 1k
+XDPD PDS PD VDDD 0 drive
+XDCLK CLKS CLK VDDD 0 drive
+XDHOLD HOLDS HOLD VDDD 0 drive
+XDG0 GS0 G0 VDDD 0 drive
+XDG1 GS1 G1 VDDD 0 drive
+XDG2 GS2 G2 VDDD 0 drive
+XDG3 GS3 G3 VDDD 0 drive
+XCH IN VTH VREF G0 G1 G2 G3 PD CLK HOLD TRIG READY OUTQ VDDA 0 VDDD 0 channel
+COUT OUTQ 0 5p
+XLTRIG TRIG VDDD 0 load
+XLREADY READY VDDD 0 load
+.ends
+
+* FRONT-END RIG
+* The analog front end alone with its 3.3 V controls set through level shifters
+.subckt rig_fe IN GS0 GS1 GS2 GS3 ENS ARMS TRACKS DISC_H OUTQ VDDA VDDD
+VREF0 VREF0 0 1.2
+RREF VREF0 VREF 1k
+VTH0 VTH0 0 {vth_set}
+RTH VTH0 VTH 1k
+XC0 GS0 G_H0 VDDD VDDA 0 ctl
+XC1 GS1 G_H1 VDDD VDDA 0 ctl
+XC2 GS2 G_H2 VDDD VDDA 0 ctl
+XC3 GS3 G_H3 VDDD VDDA 0 ctl
+XCEN ENS BIAS_EN_H VDDD VDDA 0 ctl
+XCARM ARMS ARM_H VDDD VDDA 0 ctl
+XCFILT ARMS FILT_H VDDD VDDA 0 ctl
+XCTRK TRACKS TRACK_H VDDD VDDA 0 ctl
+XFE IN VTH VREF G_H0 G_H1 G_H2 G_H3 BIAS_EN_H FILT_H ARM_H TRACK_H DISC_H BIAS_OK_H OUTQ VDDA 0 frontend
+XLD DISC_H DISC VDDD 0 lvldn
+COUT OUTQ 0 5p
+.ends

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and again later by a
+second reading that worked concrete cases through it. Each finding below gives its failing case, its
+severity, what we changed and the row or run that now covers it. Rows are those of the sign-off
+configuration; runs are make targets whose results are kept in the README.
+
+First reading
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Two diode-connected PMOS at the input give 556 to 686 ohm at ss, wcs, 85 C.
+     - serious
+     - Flipped-voltage-follower input loop (M1 with the common-gate M2) and a 150 ohm series
+       resistor that damps it against 20 pF.
+     - ``input_impedance`` at every corner and temperature, ``input_loop_phase_margin``
+   * - 2
+     - The fast-path ENC reaches 2.0 to 2.1 fC once the kit's noise factor and the detector pole
+       are counted.
+     - serious
+     - M1 in strong inversion under the input loop, degenerated sinks, every bias line that feeds
+       the signal path filtered.
+     - ``fast_enc`` with the bias block in the ``.noise`` run
+   * - 3
+     - No single bias current met Zin, ENC and power together.
+     - serious
+     - Zin is set by the loop gain, not by M1, so I_B stays at 150 uA.
+     - ``power_active``, ``fast_enc``, ``input_impedance``
+   * - 4
+     - The standing current of the RC cells grew with the gain code and drove the copies into triode.
+     - serious
+     - Switched pedestal sinks remove the standing current of every enabled branch and 2/3 of the
+       unity path, so N1 carries I_B/3 at every code.
+     - ``gain_code_linearity`` with 8 mismatch samples
+   * - 5
+     - Bias-line filters slow enough for the noise take 5.6 us to settle after a clamp.
+     - serious
+     - Filter resistors are bypassed while ARM_H is low (sleep and the counted wake).
+     - ``fast_enc``, ``wakeup_time``, ``wakeup_settled``
+   * - 6
+     - At power-up the flip-flops and level shifters start at random and READY can rise early.
+     - serious
+     - BIAS_OK resets the sequencer with PD, every shifted control is safe at 0, and lvlup powers
+       up at 0.
+     - power-up run with each supply first (``make powerup``), logic reset test
+   * - 7
+     - Rail-to-rail gates see 3.6 V at fast_hot against the 3.3 V rating.
+     - serious
+     - The supply range stands; every device above 3.3 V at fast_hot is reported.
+     - overstress report (``make overstress``)
+   * - 8
+     - Sixteen pulses in one transient leave 23 to 37% of the previous pulse at each hold.
+     - serious
+     - Each code is a fresh transient of the front end from a settled operating point.
+     - ``gain_code_linearity``, CPU table in the README
+   * - 9
+     - A pulse 80 ns before READY leaks out as a late trigger.
+     - minor
+     - TRIG is armed only once disc has been seen low with READY high.
+     - ``quiet_before_ready``
+   * - 10
+     - Reset and track switches closed together tie SLOW to the baseline during the wake.
+     - minor
+     - TRACK_H = READY and not HOLD.
+     - wakeup bench
+   * - 11
+     - A hold delay fixed at typical samples on the slope at the extreme corners.
+     - minor
+     - Flat-topped slow shaper and one fixed delay for every corner.
+     - ``slow_nonlinearity`` at every corner
+   * - 12
+     - An NMOS follower gives a gain of 0.74 to 0.84 and a low pedestal.
+     - minor
+     - PMOS follower in a source-tied n-well.
+     - ``slow_nonlinearity``, ``function_corners``
+   * - 13
+     - A registered READY on the sixth gated edge leaves 50 ns of the 2 us.
+     - minor
+     - READY by 1.4 us, N_WAKE set from the measured settling.
+     - ``wakeup_time``
+   * - 14
+     - The input sink needed more headroom than the full-scale dip left at slow_cold.
+     - minor
+     - The loop moves the sink to M1's gate, near 1.8 V.
+     - ``slow_nonlinearity``
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - After a sleep of seconds the bias-line capacitors have leaked, and a wake bench that sleeps a
+       few microseconds hides it.
+     - serious
+     - The bypass switches are closed in sleep, so every filter capacitor sits on its own line and
+       the wake starts from one state whatever the sleep length. The wakeup bench starts from the
+       sleep operating point, which is that state.
+     - ``wakeup_time``, ``wakeup_settled``
+   * - 16
+     - A trigger arm set on a clock edge loses a pulse that comes within a clock period of READY.
+     - serious
+     - The arm flag is a latch set directly by READY and not disc.
+     - ``trigger_right_after_ready`` (own row)
+   * - 17
+     - Tube pulses in sleep pull IN below ground, and its recovery swamps the shapers at READY.
+     - serious
+     - A sleep clamp holds IN at VDDA until BIAS_EN_H rises.
+     - wakeup bench with ten full-scale pulses in sleep
+   * - 18
+     - The planned crossings omit ss with bcs passives at -20 C, ff with wcs passives at 85 C and
+       ff at 85 C and 3.0 V.
+     - minor
+     - Added to the crossing runs.
+     - crossing runs (``make crossings``)

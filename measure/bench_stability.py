@@ -1,0 +1,22 @@
+"""Phase margins of the four feedback loops from double-injection data."""
+import os
+
+from measure import loop, scenario
+from measure.wave import emit, load_complex
+
+LOOPS = {"input": "input_pm_deg", "fast": "fast_pm_deg", "slow": "slow_pm_deg", "bias": "bias_pm_deg"}
+
+
+def main():
+    folder = scenario.run_dir()
+    for name, figure in LOOPS.items():
+        data = load_complex(os.path.join(folder, f"stability_{name}.txt"), ["tv", "ti"])
+        frequency, tv = data["tv"]
+        gain = loop.loop_gain(tv, data["ti"][1])
+        margin, crossing = loop.phase_margin(frequency, gain)
+        emit(figure, margin)
+        emit(f"{name}_crossing_mhz", crossing / 1e6)
+
+
+if __name__ == "__main__":
+    scenario.main_guard(main)

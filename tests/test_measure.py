@@ -1,0 +1,213 @@
+import numpy as np
+import pytest
+
+from measure import events, fits, loop, noise, scenario
+from measure import bench_channel, bench_stability
+from measure.wave import MeasureError, emit, load, load_complex
+
+
+# READING
+
+def test_load_reads_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1 2 1 6\n2 3 2 7\n")
+    data = load(str(path), ["a", "b"])
+    assert list(data["a"][1]) == [1, 2, 3]
+    assert list(data["b"][1]) == [5, 6, 7]
+
+
+def test_load_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        load(str(tmp_path / "none.txt"), ["a"])
+
+
+def test_load_garbled_line_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1\n1 nonsense\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        load(str(path), ["a"])
+
+
+def test_load_wrong_width_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1 2 1 6\n")
+    with pytest.raises(MeasureError, match="columns"):
+        load(str(path), ["a"])
+
+
+def test_load_complex(tmp_path):
+    path = tmp_path / "c.txt"
+    path.write_text("1 1 2 1 3 4\n2 5 6 2 7 8\n")
+    data = load_complex(str(path), ["x", "y"])
+    assert data["y"][1][1] == 7 + 8j
+
+
+def test_emit_refuses_missing_value():
+    with pytest.raises(MeasureError):
+        emit("x", float("nan"))
+
+
+# EDGES
+
+def square(times, high=1.2, step=1e-9, stop=1e-6):
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for start, end in times:
+        v[(t >= start) & (t < end)] = high
+    return t, v
+
+
+def test_crossings_tell_rise_from_fall():
+    t, v = square([(100e-9, 300e-9)])
+    assert events.crossings(t, v, 0.6, "rise")[0] == pytest.approx(99.5e-9, abs=1e-9)
+    assert events.crossings(t, v, 0.6, "fall")[0] == pytest.approx(299.5e-9, abs=1e-9)
+
+
+def test_pulses_counts_in_window():
+    t, v = square([(100e-9, 120e-9), (400e-9, 420e-9), (500e-9, 520e-9)])
+    assert events.pulses(t, v, 0.6, 350e-9, 600e-9) == 2
+    assert events.pulses(t, v, 0.6, 0, 1e-6) == 3
+
+
+def test_value_outside_run_fails():
+    t, v = square([])
+    with pytest.raises(MeasureError):
+        events.value_at(t, v, 2e-6)
+
+
+def test_held_amplitude():
+    t = np.arange(0, 1e-6, 1e-9)
+    outq = 1.6 + 0.2 * (t > 200e-9)
+    assert scenario.held_amplitude(t, outq, 150e-9, 250e-9) == pytest.approx(0.2)
+
+
+# FITS
+
+def test_worst_relative_deviation_of_a_line_is_zero():
+    codes = np.arange(16)
+    assert fits.worst_relative_deviation(codes, 1 + codes / 8) == pytest.approx(0, abs=1e-9)
+
+
+def test_worst_relative_deviation_finds_one_bad_code_in_either_order():
+    codes = np.arange(16)
+    gains = 1 + codes / 8
+    gains[8] *= 1.05
+    forward = fits.worst_relative_deviation(codes, gains)
+    backward = fits.worst_relative_deviation(codes[::-1], gains[::-1])
+    assert 4.0 < forward < 5.0
+    assert backward == pytest.approx(forward)
+
+
+def test_nonlinearity_of_compressed_top():
+    charge = np.linspace(0, 4.8e-12, 7)
+    amplitude = 0.2e12 * charge
+    amplitude[-1] *= 0.96
+    inl = fits.nonlinearity_fs(charge, amplitude, 4.8e-12)
+    assert 1.5 < inl < 4.0
+    assert fits.nonlinearity_fs(charge, 0.2e12 * charge, 4.8e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_fits_refuse_too_few_points():
+    with pytest.raises(MeasureError):
+        fits.worst_relative_deviation([0, 1], [1, 2])
+
+
+# NOISE
+
+def test_rms_of_white_noise():
+    f = np.linspace(0, 1e6, 1001)
+    assert noise.rms(f, np.full_like(f, 1e-9)) == pytest.approx(1e-6, rel=1e-6)
+    assert noise.rms(f, np.full_like(f, 2e-9)) == pytest.approx(2e-6, rel=1e-6)
+
+
+def test_enc_divides_by_gain():
+    assert noise.enc_fc(3e-3, 3e-3) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        noise.enc_fc(3e-3, -3e-3)
+
+
+def test_rms_refuses_falling_frequency():
+    f = np.linspace(1e6, 0, 100)
+    with pytest.raises(MeasureError):
+        noise.rms(f, np.ones_like(f))
+
+
+# LOOP GAIN
+
+def three_pole(gain):
+    f = np.logspace(3, 9, 4000)
+    s = 2j * np.pi * f
+    return f, gain / (1 + s * 1e-6) ** 3
+
+
+def test_phase_margin_of_known_loop():
+    f, t = three_pole(5.0)
+    margin, crossing = loop.phase_margin(f, t)
+    w = np.sqrt(5.0 ** (2 / 3) - 1) / 1e-6
+    assert crossing == pytest.approx(w / 2 / np.pi, rel=1e-3)
+    assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(w * 1e-6)), abs=0.2)
+
+
+def test_unstable_loop_gives_negative_margin():
+    f, t = three_pole(91.0)
+    assert loop.phase_margin(f, t)[0] < 0
+
+
+def test_double_injection_returns_voltage_ratio_at_ideal_node():
+    f, t = three_pole(5.0)
+    combined = loop.loop_gain(t, np.full_like(t, 1e12))
+    assert np.allclose(combined, t, rtol=1e-6)
+
+
+def test_loop_without_crossing_fails():
+    f = np.logspace(3, 6, 10)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(f, np.full(10, 0.5 + 0j))
+
+
+# CHANNEL SCENARIO
+
+def channel_data(ratio=10.0, extra_trigger=False, ready_at=1.5e-6):
+    t = np.arange(0, 4.4e-6, 1e-9)
+    pd = np.where(t < 0.3e-6, 1.2, 0.0)
+    ready = np.where(t >= ready_at, 1.2, 0.0)
+    small, large = 2.4e-6, 3.6e-6
+    trig_times = [(small + 20e-9, small + 80e-9), (large + 15e-9, large + 200e-9)]
+    if extra_trigger:
+        trig_times.append((3.0e-6, 3.02e-6))
+    _, trig = square(trig_times, stop=4.4e-6)
+    hold_times = [(small + 100e-9, small + 500e-9), (large + 100e-9, large + 500e-9)]
+    _, hold = square(hold_times, stop=4.4e-6)
+    outq = np.full_like(t, 1.6)
+    outq[(t > small + 50e-9) & (t < small + 500e-9)] += 0.03
+    outq[t > large + 50e-9] += 0.03 * ratio
+    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    return {"pd": (t, pd), "trig": (t, trig), "ready": (t, ready), "outq": (t, outq),
+            "hold": (t, hold), "q_small": (t, monitor(small)), "q_large": (t, monitor(large))}
+
+
+def test_channel_clean_run_has_no_error():
+    figures = bench_channel.evaluate(channel_data())
+    assert figures["errors"] == 0
+    assert figures["ready_us"] == pytest.approx(1.2, abs=0.01)
+    assert figures["amp_ratio"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_channel_counts_extra_trigger_and_wrong_ratio():
+    assert bench_channel.evaluate(channel_data(extra_trigger=True))["errors"] == 1
+    assert bench_channel.evaluate(channel_data(ratio=5.0))["errors"] == 1
+
+
+def test_channel_late_ready_is_an_error():
+    assert bench_channel.evaluate(channel_data(ready_at=2.5e-6))["errors"] >= 1
+
+
+def test_stability_reads_every_loop(tmp_path, monkeypatch, capsys):
+    f, t = three_pole(5.0)
+    for name in bench_stability.LOOPS:
+        rows = np.column_stack([f, t.real, t.imag, f, np.full_like(f, 1e12), np.zeros_like(f)])
+        np.savetxt(tmp_path / f"stability_{name}.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    bench_stability.main()
+    out = capsys.readouterr().out
+    assert out.count("_pm_deg = ") == 4
