@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp bias shaper_fast shaper_slow discri trackhold lvlup lvldn
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)

@@ -30,12 +30,12 @@ XPRE IN G_H G_H G_H G_H IBP FILT_H EN_H IF IS VDDA 0 PB PA preamp_loop
 VPP PB PA dc 0 ac 0
 IPP 0 PB dc 0 ac 0
 
-XSF IF IBF VREFF FILT_H FAST VDDA 0 FA FB shaper_fast_loop
+XSF IF IBF VREFF ARM_H FAST VDDA 0 FA FB shaper_fast_loop
 VPF FB FA dc 0 ac 0
 IPF 0 FB dc 0 ac 0
 XDIS FAST VTH EN_H IBD DISC_H VDDA 0 discri
 
-XSS IS IBS VHALF FILT_H SLOW VDDA 0 SA SB shaper_slow_loop
+XSS IS IBS VHALF ARM_H SLOW VDDA 0 SA SB shaper_slow_loop
 VPS SB SA dc 0 ac 0
 IPS 0 SB dc 0 ac 0
 XTH SLOW TRACK_H ARM_H VHALF IBT OUTQ VDDA 0 trackhold
@@ -45,10 +45,10 @@ COUT OUTQ 0 5p
 * voltage injection, then current injection, one loop at a time
 foreach loop pb pp pf ps
   alter v$loop acmag=1
-  ac dec 40 1k 10G
+  ac dec 20 10k 3G
   alter v$loop acmag=0
   alter i$loop acmag=1
-  ac dec 40 1k 10G
+  ac dec 20 10k 3G
   alter i$loop acmag=0
 end
 let tv = -ac1.ba/ac1.bb

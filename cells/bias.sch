@@ -93,137 +93,147 @@ C {lab_pin.sym} 1280 670 0 1 {name=l49 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1240 640 0 0 {name=l50 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1280 610 0 1 {name=l51 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 640 0 1 {name=l52 sig_type=std_logic lab=VDDA}
-T {preamp reference, 20 uA} 1220 700 0 0 0.2 0.2 {}
+T {preamp reference, 40 uA} 1220 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 640 0 0 {name=MOP2 w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 670 0 1 {name=l53 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 1660 640 0 0 {name=l54 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1700 610 0 1 {name=l55 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 640 0 1 {name=l56 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MOF w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 990 0 1 {name=l57 sig_type=std_logic lab=IBF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 960 0 0 {name=MOP3 w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 990 0 1 {name=l57 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} -20 960 0 0 {name=l58 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 930 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 960 0 1 {name=l60 sig_type=std_logic lab=VDDA}
-T {fast shaper, 10 uA} -40 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 960 0 0 {name=MOS w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 990 0 1 {name=l61 sig_type=std_logic lab=IBS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 960 0 0 {name=MOP4 w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 990 0 1 {name=l61 sig_type=std_logic lab=IBP}
 C {lab_pin.sym} 400 960 0 0 {name=l62 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 440 930 0 1 {name=l63 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 440 960 0 1 {name=l64 sig_type=std_logic lab=VDDA}
-T {slow shaper, 10 uA} 380 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 960 0 0 {name=MOD w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 990 0 1 {name=l65 sig_type=std_logic lab=IBD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 960 0 0 {name=MOF w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 990 0 1 {name=l65 sig_type=std_logic lab=IBF}
 C {lab_pin.sym} 820 960 0 0 {name=l66 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 860 930 0 1 {name=l67 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 860 960 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-T {discriminator, 10 uA} 800 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 960 0 0 {name=MOT w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 990 0 1 {name=l69 sig_type=std_logic lab=IBT}
+T {fast shaper, 10 uA} 800 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 960 0 0 {name=MOS w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 990 0 1 {name=l69 sig_type=std_logic lab=IBS}
 C {lab_pin.sym} 1240 960 0 0 {name=l70 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1280 930 0 1 {name=l71 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 960 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {track-and-hold, 10 uA} 1220 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 960 0 0 {name=MOK w=2u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 990 0 1 {name=l73 sig_type=std_logic lab=OKN}
+T {slow shaper, 10 uA} 1220 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 960 0 0 {name=MOD w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 990 0 1 {name=l73 sig_type=std_logic lab=IBD}
 C {lab_pin.sym} 1660 960 0 0 {name=l74 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1700 930 0 1 {name=l75 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 960 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-T {BIAS_OK sense, 5 uA} 1640 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1280 0 0 {name=MOKL w=0.5u l=40u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 1250 0 1 {name=l77 sig_type=std_logic lab=OKN}
-C {lab_pin.sym} -20 1280 0 0 {name=l78 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 1310 0 1 {name=l79 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 20 1280 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-T {weak pull-down, about 2 uA, low in sleep} -40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1280 0 0 {name=COK C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 1250 3 0 {name=l81 sig_type=std_logic lab=OKN}
-C {lab_pin.sym} 420 1310 1 0 {name=l82 sig_type=std_logic lab=VSSA}
-T {wire} 380 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1280 0 0 {name=MK1P w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 1310 0 1 {name=l83 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 820 1280 0 0 {name=l84 sig_type=std_logic lab=OKN}
-C {lab_pin.sym} 860 1250 0 1 {name=l85 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 860 1280 0 1 {name=l86 sig_type=std_logic lab=VDDA}
-T {BIAS_OK buffer} 800 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1280 0 0 {name=MK1N w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 1250 0 1 {name=l87 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 1240 1280 0 0 {name=l88 sig_type=std_logic lab=OKN}
-C {lab_pin.sym} 1280 1310 0 1 {name=l89 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 1280 1280 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1280 0 0 {name=MK2P w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 1310 0 1 {name=l91 sig_type=std_logic lab=BIAS_OK_H}
-C {lab_pin.sym} 1660 1280 0 0 {name=l92 sig_type=std_logic lab=OKB}
+T {discriminator, 10 uA} 1640 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1280 0 0 {name=MOT w=4u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1310 0 1 {name=l77 sig_type=std_logic lab=IBT}
+C {lab_pin.sym} -20 1280 0 0 {name=l78 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 20 1250 0 1 {name=l79 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 1280 0 1 {name=l80 sig_type=std_logic lab=VDDA}
+T {track-and-hold, 10 uA} -40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1280 0 0 {name=MOK w=2u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 1310 0 1 {name=l81 sig_type=std_logic lab=OKN}
+C {lab_pin.sym} 400 1280 0 0 {name=l82 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 440 1250 0 1 {name=l83 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 1280 0 1 {name=l84 sig_type=std_logic lab=VDDA}
+T {BIAS_OK sense, 5 uA} 380 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MOKL w=0.5u l=40u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 1250 0 1 {name=l85 sig_type=std_logic lab=OKN}
+C {lab_pin.sym} 820 1280 0 0 {name=l86 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 860 1310 0 1 {name=l87 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 1280 0 1 {name=l88 sig_type=std_logic lab=VSSA}
+T {weak pull-down, about 2 uA, low in sleep} 800 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1280 0 0 {name=COK C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 1250 3 0 {name=l89 sig_type=std_logic lab=OKN}
+C {lab_pin.sym} 1260 1310 1 0 {name=l90 sig_type=std_logic lab=VSSA}
+T {wire} 1220 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1280 0 0 {name=MK1P w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 1310 0 1 {name=l91 sig_type=std_logic lab=OKB}
+C {lab_pin.sym} 1660 1280 0 0 {name=l92 sig_type=std_logic lab=OKN}
 C {lab_pin.sym} 1700 1250 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 1280 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MK2N w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 1570 0 1 {name=l95 sig_type=std_logic lab=BIAS_OK_H}
-C {lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=OKB}
+T {BIAS_OK buffer} 1640 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MK1N w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l95 sig_type=std_logic lab=OKB}
+C {lab_pin.sym} -20 1600 0 0 {name=l96 sig_type=std_logic lab=OKN}
 C {lab_pin.sym} 20 1630 0 1 {name=l97 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 20 1600 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MENP w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 1630 0 1 {name=l99 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 400 1600 0 0 {name=l100 sig_type=std_logic lab=BIAS_EN_H}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MK2P w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 1630 0 1 {name=l99 sig_type=std_logic lab=BIAS_OK_H}
+C {lab_pin.sym} 400 1600 0 0 {name=l100 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 440 1570 0 1 {name=l101 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 440 1600 0 1 {name=l102 sig_type=std_logic lab=VDDA}
-T {complement of BIAS_EN_H} 380 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MENN w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 1570 0 1 {name=l103 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 820 1600 0 0 {name=l104 sig_type=std_logic lab=BIAS_EN_H}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MK2N w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 1570 0 1 {name=l103 sig_type=std_logic lab=BIAS_OK_H}
+C {lab_pin.sym} 820 1600 0 0 {name=l104 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 860 1630 0 1 {name=l105 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 860 1600 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MFLP w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 1630 0 1 {name=l107 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 1240 1600 0 0 {name=l108 sig_type=std_logic lab=FILT_H}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=MENP w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 1630 0 1 {name=l107 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1240 1600 0 0 {name=l108 sig_type=std_logic lab=BIAS_EN_H}
 C {lab_pin.sym} 1280 1570 0 1 {name=l109 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 1600 0 1 {name=l110 sig_type=std_logic lab=VDDA}
-T {complement of FILT_H} 1220 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MFLN w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 1570 0 1 {name=l111 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 1660 1600 0 0 {name=l112 sig_type=std_logic lab=FILT_H}
+T {complement of BIAS_EN_H} 1220 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=MENN w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 1570 0 1 {name=l111 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1660 1600 0 0 {name=l112 sig_type=std_logic lab=BIAS_EN_H}
 C {lab_pin.sym} 1700 1630 0 1 {name=l113 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 1700 1600 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-C {sg13g2_pr/rppd.sym} 0 1920 0 0 {name=RFR w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 0 1890 3 0 {name=l115 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 0 1950 1 0 {name=l116 sig_type=std_logic lab=VREFF}
-T {VREF noise filter, about 200 kohm} -40 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1920 0 0 {name=CFR w=50u l=50u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 420 1890 3 0 {name=l117 sig_type=std_logic lab=VREFF}
-C {lab_pin.sym} 420 1950 1 0 {name=l118 sig_type=std_logic lab=VSSA}
-T {VREF noise filter, about 4 pF} 380 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1920 0 0 {name=MBYR w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 1890 0 1 {name=l119 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 820 1920 0 0 {name=l120 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 860 1950 0 1 {name=l121 sig_type=std_logic lab=VREFF}
-C {lab_pin.sym} 860 1920 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-T {bypasses the VREF filter while FILT_H is low} 800 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 1920 0 0 {name=RD1 w=1u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 1260 1890 3 0 {name=l123 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1260 1950 1 0 {name=l124 sig_type=std_logic lab=VH0}
-T {VREF/2 divider, 100 kohm each} 1220 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 1920 0 0 {name=RD2 w=1u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 1680 1890 3 0 {name=l125 sig_type=std_logic lab=VH0}
-C {lab_pin.sym} 1680 1950 1 0 {name=l126 sig_type=std_logic lab=DB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=MDEN w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 2210 0 1 {name=l127 sig_type=std_logic lab=DB}
-C {lab_pin.sym} -20 2240 0 0 {name=l128 sig_type=std_logic lab=BIAS_EN_H}
-C {lab_pin.sym} 20 2270 0 1 {name=l129 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 20 2240 0 1 {name=l130 sig_type=std_logic lab=VSSA}
-T {divider off in sleep} -40 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 2240 0 0 {name=RFH w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 420 2210 3 0 {name=l131 sig_type=std_logic lab=VH0}
-C {lab_pin.sym} 420 2270 1 0 {name=l132 sig_type=std_logic lab=VHALF}
-T {VHALF filter, about 200 kohm} 380 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 2240 0 0 {name=CFH w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 840 2210 3 0 {name=l133 sig_type=std_logic lab=VHALF}
-C {lab_pin.sym} 840 2270 1 0 {name=l134 sig_type=std_logic lab=VSSA}
-T {VHALF filter, about 1 pF, small so the wake settles} 800 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 2240 0 0 {name=MBYH w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 2210 0 1 {name=l135 sig_type=std_logic lab=VH0}
-C {lab_pin.sym} 1240 2240 0 0 {name=l136 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 1280 2270 0 1 {name=l137 sig_type=std_logic lab=VHALF}
-C {lab_pin.sym} 1280 2240 0 1 {name=l138 sig_type=std_logic lab=VSSA}
-T {bypasses the VHALF filter while FILT_H is low} 1220 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 2240 0 0 {name=CPG C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 2210 3 0 {name=l139 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1680 2270 1 0 {name=l140 sig_type=std_logic lab=VDDA}
-T {mirror gate line} 1640 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=MFLP w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1950 0 1 {name=l115 sig_type=std_logic lab=FILTB}
+C {lab_pin.sym} -20 1920 0 0 {name=l116 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 20 1890 0 1 {name=l117 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 1920 0 1 {name=l118 sig_type=std_logic lab=VDDA}
+T {complement of FILT_H} -40 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1920 0 0 {name=MFLN w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 1890 0 1 {name=l119 sig_type=std_logic lab=FILTB}
+C {lab_pin.sym} 400 1920 0 0 {name=l120 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 440 1950 0 1 {name=l121 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 440 1920 0 1 {name=l122 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/rppd.sym} 840 1920 0 0 {name=RFR w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 840 1890 3 0 {name=l123 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 840 1950 1 0 {name=l124 sig_type=std_logic lab=VREFF}
+T {VREF noise filter, about 200 kohm} 800 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1920 0 0 {name=CFR w=50u l=50u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 1890 3 0 {name=l125 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 1260 1950 1 0 {name=l126 sig_type=std_logic lab=VSSA}
+T {VREF noise filter, about 4 pF} 1220 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1920 0 0 {name=MBYR w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 1890 0 1 {name=l127 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1660 1920 0 0 {name=l128 sig_type=std_logic lab=FILTB}
+C {lab_pin.sym} 1700 1950 0 1 {name=l129 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 1700 1920 0 1 {name=l130 sig_type=std_logic lab=VSSA}
+T {bypasses the VREF filter while FILT_H is low} 1640 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=RD1 w=1u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 0 2210 3 0 {name=l131 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 0 2270 1 0 {name=l132 sig_type=std_logic lab=VH0}
+T {VREF/2 divider, 100 kohm each} -40 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2240 0 0 {name=RD2 w=1u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 420 2210 3 0 {name=l133 sig_type=std_logic lab=VH0}
+C {lab_pin.sym} 420 2270 1 0 {name=l134 sig_type=std_logic lab=DB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 2240 0 0 {name=MDEN w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 2210 0 1 {name=l135 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 820 2240 0 0 {name=l136 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 860 2270 0 1 {name=l137 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 2240 0 1 {name=l138 sig_type=std_logic lab=VSSA}
+T {divider off in sleep} 800 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 2240 0 0 {name=RFH w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 1260 2210 3 0 {name=l139 sig_type=std_logic lab=VH0}
+C {lab_pin.sym} 1260 2270 1 0 {name=l140 sig_type=std_logic lab=VHALF}
+T {VHALF filter, about 200 kohm} 1220 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 2240 0 0 {name=CFH w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1680 2210 3 0 {name=l141 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 1680 2270 1 0 {name=l142 sig_type=std_logic lab=VSSA}
+T {VHALF filter, about 1 pF, small so the wake settles} 1640 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2560 0 0 {name=MBYH w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 2530 0 1 {name=l143 sig_type=std_logic lab=VH0}
+C {lab_pin.sym} -20 2560 0 0 {name=l144 sig_type=std_logic lab=FILTB}
+C {lab_pin.sym} 20 2590 0 1 {name=l145 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 20 2560 0 1 {name=l146 sig_type=std_logic lab=VSSA}
+T {bypasses the VHALF filter while FILT_H is low} -40 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2560 0 0 {name=CPG C=50f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2530 3 0 {name=l147 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 420 2590 1 0 {name=l148 sig_type=std_logic lab=VDDA}
+T {mirror gate line} 380 2620 0 0 0.2 0.2 {}

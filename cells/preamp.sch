@@ -298,24 +298,24 @@ C {sg13g2_pr/cap_cpara.sym} 840 3200 0 0 {name=CD1 C=50f model=cparasitic spicep
 C {lab_pin.sym} 840 3170 3 0 {name=l207 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 840 3230 1 0 {name=l208 sig_type=std_logic lab=VSSA}
 T {array wiring} 800 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=MB w=8u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=MB w=16u l=4u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1280 3170 0 1 {name=l209 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1240 3200 0 0 {name=l210 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1280 3230 0 1 {name=l211 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1280 3200 0 1 {name=l212 sig_type=std_logic lab=VSSA}
-T {reference diode for 20 uA} 1220 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 3200 0 0 {name=RB w=1u l=67u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+T {reference diode for 40 uA, fast charge of the sink lines at wake} 1220 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 3200 0 0 {name=RB w=2u l=67u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 1680 3170 3 0 {name=l213 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 1680 3230 1 0 {name=l214 sig_type=std_logic lab=VSSA}
-T {0.35 V degeneration at 20 uA, leaves the pedestal sinks saturated at D1} 1640 3260 0 0 0.2 0.2 {}
+T {0.35 V degeneration at 40 uA, leaves the pedestal sinks saturated at D1} 1640 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3520 0 0 {name=RF w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 0 3490 3 0 {name=l215 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 0 3550 1 0 {name=l216 sig_type=std_logic lab=VBN}
-T {line filter, about 200 kohm} -40 3580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 3520 0 0 {name=CF w=50u l=50u model=cap_cmim spiceprefix=X m=1}
+T {line filter, about 200 kohm, 400 kHz with 2 pF} -40 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3520 0 0 {name=CF w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 420 3490 3 0 {name=l217 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 3550 1 0 {name=l218 sig_type=std_logic lab=VSSA}
-T {line filter, about 4 pF} 380 3580 0 0 0.2 0.2 {}
+T {line filter, about 2 pF} 380 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 3520 0 0 {name=MBYP w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 860 3490 0 1 {name=l219 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 3520 0 0 {name=l220 sig_type=std_logic lab=FILTB}
@@ -413,54 +413,54 @@ C {lab_pin.sym} -20 4800 0 0 {name=l280 sig_type=std_logic lab=G_H0}
 C {lab_pin.sym} 20 4830 0 1 {name=l281 sig_type=std_logic lab=PD0}
 C {lab_pin.sym} 20 4800 0 1 {name=l282 sig_type=std_logic lab=VSSA}
 T {pedestal switch} -40 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 4800 0 0 {name=RR w=1u l=145u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 420 4800 0 0 {name=RR w=2u l=145u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 420 4770 3 0 {name=l283 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 420 4830 1 0 {name=l284 sig_type=std_logic lab=VR}
-T {sets VDDA minus X at about 0.75 V at 20 uA} 380 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 4800 0 0 {name=MR2 w=20u l=0.4u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
+T {sets VDDA minus X at about 0.75 V at 40 uA} 380 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4800 0 0 {name=MR2 w=40u l=0.4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 860 4830 0 1 {name=l285 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 820 4800 0 0 {name=l286 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 860 4770 0 1 {name=l287 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 860 4800 0 1 {name=l288 sig_type=std_logic lab=VR}
-T {replica of M2 at 1/7.5 of I_B} 800 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4800 0 0 {name=RRC w=1u l=56u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+T {replica of M2 at 1/3.75 of I_B} 800 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4800 0 0 {name=RRC w=2u l=56u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 1260 4770 3 0 {name=l289 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1260 4830 1 0 {name=l290 sig_type=std_logic lab=VBC}
 T {output cascodes 0.3 V under VB2, keeps the copies saturated at the full-scale peak} 1220 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4800 0 0 {name=MRS w=8u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4800 0 0 {name=MRS w=16u l=4u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 4770 0 1 {name=l291 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1660 4800 0 0 {name=l292 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1700 4830 0 1 {name=l293 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1700 4800 0 1 {name=l294 sig_type=std_logic lab=VSSA}
-T {replica sink, 20 uA} 1640 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RRS w=1u l=67u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+T {replica sink, 40 uA, slews the cascode lines at wake} 1640 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 5120 0 0 {name=RRS w=2u l=67u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 0 5090 3 0 {name=l295 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 0 5150 1 0 {name=l296 sig_type=std_logic lab=VSSA}
 C {sg13g2_pr/rppd.sym} 420 5120 0 0 {name=RB2 w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 420 5090 3 0 {name=l297 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 420 5150 1 0 {name=l298 sig_type=std_logic lab=VB2F}
 T {VB2 noise filter, about 200 kohm} 380 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 5120 0 0 {name=CB2 w=50u l=50u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 840 5120 0 0 {name=CB2 w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 840 5090 3 0 {name=l299 sig_type=std_logic lab=VB2F}
 C {lab_pin.sym} 840 5150 1 0 {name=l300 sig_type=std_logic lab=VSSA}
-T {VB2 noise filter, about 4 pF} 800 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 5120 0 0 {name=MBYP2 w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 5090 0 1 {name=l301 sig_type=std_logic lab=VB2}
-C {lab_pin.sym} 1240 5120 0 0 {name=l302 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 1280 5150 0 1 {name=l303 sig_type=std_logic lab=VB2F}
-C {lab_pin.sym} 1280 5120 0 1 {name=l304 sig_type=std_logic lab=VSSA}
-T {bypasses the VB2 filter while FILT_H is low} 1220 5180 0 0 0.2 0.2 {}
+T {VB2 noise filter, about 2 pF} 800 5180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 5120 0 0 {name=MBYP2 w=4u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 5150 0 1 {name=l301 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1240 5120 0 0 {name=l302 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 1280 5090 0 1 {name=l303 sig_type=std_logic lab=VB2F}
+C {lab_pin.sym} 1280 5120 0 1 {name=l304 sig_type=std_logic lab=VDDA}
+T {bypasses the VB2 filter while FILT_H is low, PMOS because VB2 sits near VDDA in sleep} 1220 5180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 5120 0 0 {name=RBC w=0.5u l=385u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 1680 5090 3 0 {name=l305 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1680 5150 1 0 {name=l306 sig_type=std_logic lab=VBCF}
 T {cascode bias filter} 1640 5180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5440 0 0 {name=CBC w=50u l=50u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 5440 0 0 {name=CBC w=36u l=36u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 5410 3 0 {name=l307 sig_type=std_logic lab=VBCF}
 C {lab_pin.sym} 0 5470 1 0 {name=l308 sig_type=std_logic lab=VSSA}
-T {cascode bias filter} -40 5500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 5440 0 0 {name=MBYP3 w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 5410 0 1 {name=l309 sig_type=std_logic lab=VBC}
-C {lab_pin.sym} 400 5440 0 0 {name=l310 sig_type=std_logic lab=FILTB}
-C {lab_pin.sym} 440 5470 0 1 {name=l311 sig_type=std_logic lab=VBCF}
-C {lab_pin.sym} 440 5440 0 1 {name=l312 sig_type=std_logic lab=VSSA}
+T {cascode bias filter, about 2 pF} -40 5500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 5440 0 0 {name=MBYP3 w=4u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 5470 0 1 {name=l309 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} 400 5440 0 0 {name=l310 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 440 5410 0 1 {name=l311 sig_type=std_logic lab=VBCF}
+C {lab_pin.sym} 440 5440 0 1 {name=l312 sig_type=std_logic lab=VDDA}
 T {bypasses the cascode filter while FILT_H is low} 380 5500 0 0 0.2 0.2 {}

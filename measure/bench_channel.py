@@ -1,8 +1,9 @@
 """Figures of the whole-channel bench: errors, wake time and held amplitudes."""
+import math
 import os
 
 from measure import events, scenario
-from measure.wave import emit, load
+from measure.wave import MeasureError, emit, load
 
 TRIG_WINDOW = (-10e-9, 300e-9)
 RATIO_EXPECTED = 10.0
@@ -34,12 +35,16 @@ def evaluate(data):
     if trig_rises.size != counted:
         errors += 1
 
-    amplitudes = []
-    for charge in charges:
-        edge = scenario.hold_after(t, hold, level, charge)
-        amplitudes.append(scenario.held_amplitude(t, outq, charge, edge))
-    ratio = amplitudes[1] / amplitudes[0] if amplitudes[0] > 0 else float("inf")
-    if abs(ratio / RATIO_EXPECTED - 1) > RATIO_TOLERANCE:
+    # The hold that follows no charge gives the pedestal, which a readout subtracts.
+    edges = events.crossings(t, hold, level, "rise")
+    holds = [scenario.hold_after(t, hold, level, charge) for charge in charges]
+    empty = [edge for edge in edges if not any(abs(edge - h) < 1e-9 for h in holds)]
+    if len(empty) != 1:
+        raise MeasureError(f"{len(empty)} holds without charge, expected one")
+    pedestal = scenario.held_amplitude(t, outq, empty[0], empty[0] + 1e-9)
+    amplitudes = [scenario.held_amplitude(t, outq, c, h) - pedestal for c, h in zip(charges, holds)]
+    ratio = amplitudes[1] / amplitudes[0] if amplitudes[0] > 0 else float("nan")
+    if not abs(ratio / RATIO_EXPECTED - 1) <= RATIO_TOLERANCE:
         errors += 1
 
     return {
@@ -48,6 +53,7 @@ def evaluate(data):
         "amp_160fc_mv": amplitudes[0] * 1e3,
         "amp_1600fc_mv": amplitudes[1] * 1e3,
         "amp_ratio": ratio,
+        "pedestal_mv": pedestal * 1e3,
         "triggers": trig_rises.size,
     }
 
@@ -57,10 +63,10 @@ def main():
     data = load(os.path.join(scenario.run_dir(), "channel.txt"), names)
     figures = evaluate(data)
     emit("errors", figures["errors"])
-    for name in ("amp_160fc_mv", "amp_1600fc_mv", "amp_ratio", "triggers"):
-        emit(name, figures[name])
-    if figures["ready_us"] == figures["ready_us"]:
-        emit("ready_us", figures["ready_us"])
+    # Figures that a failed run leaves undefined are already counted as errors.
+    for name in ("amp_160fc_mv", "amp_1600fc_mv", "amp_ratio", "pedestal_mv", "triggers", "ready_us"):
+        if math.isfinite(figures[name]):
+            emit(name, figures[name])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,19 @@
+# LOGIC BUILD
+LOGIC_DIR := build/logic
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: logic logic-clean
+
+logic: $(LOGIC_DIR)/sequencer.spice
+
+# Yosys and its abc need a writable temporary folder even when HOME is empty.
+$(LOGIC_DIR)/sequencer.v: rtl/sequencer.sv flow/synth.tcl
+	mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp NETLIST=$@ yosys -q -l $(LOGIC_DIR)/synth.log -c flow/synth.tcl
+
+$(LOGIC_DIR)/sequencer.spice: $(LOGIC_DIR)/sequencer.v flow/gates_to_spice.py
+	python3 flow/gates_to_spice.py $< $@
+
+logic-clean:
+	rm -rf $(LOGIC_DIR)
