@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean
+.PHONY: all cells loops typical test check signoff clean powerup overstress headroom
 
 all: cells loops logic
 
@@ -56,3 +56,14 @@ check: all
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/channel.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# RECORDED RUNS
+# Outside CI. Their results are kept in the README.
+powerup: all
+	signoff sim benches/records.toml powerup --corner tt
+
+overstress: all
+	signoff sim benches/records.toml overstress --corner fast_hot
+
+headroom: all
+	signoff sim benches/records.toml headroom --corner slow_cold

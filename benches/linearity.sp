@@ -17,7 +17,7 @@ XFE IN LOW LOW LOW LOW HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 .options method=gear reltol=1e-4
 .control
 save v(outq) v(tracks) v(xq.mon)
-let charges = ( 0 0.3e-12 0.6e-12 1.2e-12 2.4e-12 3.6e-12 4.8e-12 )
+compose charges values 0 0.3e-12 0.6e-12 1.2e-12 2.4e-12 3.6e-12 4.8e-12
 let k = 0
 while k < length(charges)
   let q = charges[k]

@@ -19,15 +19,16 @@ XRIG IN PDS CLKS LOW GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 1n 7u 0 2n
-* active windows end before the next change, the sleep window starts 2 us into sleep
+tran 1n 14u 0 2n
+* Active windows end before the next change. The sleep window starts 8 us into sleep, once the
+* clamp has brought IN up to VDDA and every line has discharged.
 let power = -(i(vdda) * v(vdda) + i(vddd) * v(vddd)) * 1e3
 let sleep_current = -(i(vdda) + i(vddd)) * 1e6
 meas tran p_code0_mw avg power from=1.5u to=2.4u
 meas tran p_code15_mw avg power from=3.0u to=3.9u
 let sleep_vdda = -i(vdda) * 1e6
-meas tran pd_vdda_ua avg sleep_vdda from=6.0u to=7.0u
-meas tran pd_ua avg sleep_current from=6.0u to=7.0u
+meas tran pd_vdda_ua avg sleep_vdda from=12u to=14u
+meas tran pd_ua avg sleep_current from=12u to=14u
 let active = p_code0_mw
 if p_code15_mw > p_code0_mw
   let active = p_code15_mw

@@ -30,12 +30,12 @@ XPRE IN G_H G_H G_H G_H IBP FILT_H EN_H IF IS VDDA 0 PB PA preamp_loop
 VPP PB PA dc 0 ac 0
 IPP 0 PB dc 0 ac 0
 
-XSF IF IBF VREFF ARM_H FAST VDDA 0 FA FB shaper_fast_loop
+XSF IF IBF VREFF FILT_H FAST VDDA 0 FA FB shaper_fast_loop
 VPF FB FA dc 0 ac 0
 IPF 0 FB dc 0 ac 0
 XDIS FAST VTH EN_H IBD DISC_H VDDA 0 discri
 
-XSS IS IBS VHALF ARM_H SLOW VDDA 0 SA SB shaper_slow_loop
+XSS IS IBS VHALF FILT_H SLOW VDDA 0 SA SB shaper_slow_loop
 VPS SB SA dc 0 ac 0
 IPS 0 SB dc 0 ac 0
 XTH SLOW TRACK_H ARM_H VHALF IBT OUTQ VDDA 0 trackhold

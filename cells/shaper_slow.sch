@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -600 0 0 0 {name=p1 lab=IS}
 C {iopin.sym} -600 40 0 0 {name=p2 lab=IB}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=VHALF}
-C {ipin.sym} -600 120 0 0 {name=p4 lab=ARM_H}
+C {ipin.sym} -600 120 0 0 {name=p4 lab=FILT_H}
 C {opin.sym} -600 160 0 0 {name=p5 lab=SLOW}
 C {iopin.sym} -600 200 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=VSSA}
@@ -41,149 +41,159 @@ C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {two long units, low gm/I for low noise} 1640 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=CF w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 290 3 0 {name=l21 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 0 350 1 0 {name=l22 sig_type=std_logic lab=VDDA}
-T {holds the source gate between the bypass and the slow servo} -40 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 320 0 0 {name=MPS w=10u l=4u ng=5 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 350 0 1 {name=l23 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 400 320 0 0 {name=l24 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 440 290 0 1 {name=l25 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/rppd.sym} 0 320 0 0 {name=RF w=0.5u l=88u b=19 body=VSSA model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 0 290 3 0 {name=l21 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 0 350 1 0 {name=l22 sig_type=std_logic lab=PG}
+T {gate filter, about 900k} -40 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 320 0 0 {name=MSW w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 350 0 1 {name=l23 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 400 320 0 0 {name=l24 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 440 290 0 1 {name=l25 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 440 320 0 1 {name=l26 sig_type=std_logic lab=VDDA}
-T {25 uA into IS, 5 units} 380 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 320 0 0 {name=MSD w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 350 0 1 {name=l27 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 820 320 0 0 {name=l28 sig_type=std_logic lab=ARM_H}
-C {lab_pin.sym} 860 290 0 1 {name=l29 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 860 320 0 1 {name=l30 sig_type=std_logic lab=VDDA}
-T {source made a diode until the channel is armed, so IS wakes at its own DC level} 800 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=MRA w=0.5u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 350 0 1 {name=l31 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 1240 320 0 0 {name=l32 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1280 290 0 1 {name=l33 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1280 320 0 1 {name=l34 sig_type=std_logic lab=IS}
-T {pseudo-resistor, keeps the source matched to the copy over milliseconds} 1220 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 320 0 0 {name=MRB w=0.5u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 350 0 1 {name=l35 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1660 320 0 0 {name=l36 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1700 290 0 1 {name=l37 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1700 320 0 1 {name=l38 sig_type=std_logic lab=PG}
-T {pseudo-resistor, second half} 1640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPFS w=2u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 670 0 1 {name=l39 sig_type=std_logic lab=NDC}
-C {lab_pin.sym} -20 640 0 0 {name=l40 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 20 610 0 1 {name=l41 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 640 0 1 {name=l42 sig_type=std_logic lab=VDDA}
-T {follower bias 5 uA} -40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 640 0 0 {name=MPF w=16u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 670 0 1 {name=l43 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 400 640 0 0 {name=l44 sig_type=std_logic lab=VHALF}
-C {lab_pin.sym} 440 610 0 1 {name=l45 sig_type=std_logic lab=NDC}
-C {lab_pin.sym} 440 640 0 1 {name=l46 sig_type=std_logic lab=NDC}
-T {DC return for IS, weak inversion} 380 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 640 0 0 {name=CDC w=25u l=25u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 840 610 3 0 {name=l47 sig_type=std_logic lab=NDC}
-C {lab_pin.sym} 840 670 1 0 {name=l48 sig_type=std_logic lab=VSSA}
-T {holds NDC through large pulses} 800 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 640 0 0 {name=R1 w=0.5u l=40u b=9 body=VSSA model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 1260 610 3 0 {name=l49 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 1260 670 1 0 {name=l50 sig_type=std_logic lab=NDC}
-T {DC return, sets the long integrator} 1220 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 640 0 0 {name=C1 w=44u l=44u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1680 610 3 0 {name=l51 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 1680 670 1 0 {name=l52 sig_type=std_logic lab=VSSA}
-T {integrator} 1640 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=RA w=0.5u l=13.1u b=4 body=VSSA model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 0 930 3 0 {name=l53 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 0 990 1 0 {name=l54 sig_type=std_logic lab=NA}
-T {first integrator stage} -40 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 960 0 0 {name=CA w=26u l=26u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 420 930 3 0 {name=l55 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 420 990 1 0 {name=l56 sig_type=std_logic lab=VSSA}
-T {first integrator stage} 380 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 960 0 0 {name=CC w=24u l=24u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 840 930 3 0 {name=l57 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 840 990 1 0 {name=l58 sig_type=std_logic lab=CA}
-T {differentiator} 800 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 960 0 0 {name=RS w=0.5u l=14.6u b=4 body=VSSA model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 1260 930 3 0 {name=l59 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 1260 990 1 0 {name=l60 sig_type=std_logic lab=SUM}
-T {differentiator, tau with CC} 1220 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1680 960 0 0 {name=RFB w=0.5u l=64u b=9 body=VSSA model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 1680 930 3 0 {name=l61 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 1680 990 1 0 {name=l62 sig_type=std_logic lab=SUM}
-T {feedback, gain} 1640 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1280 0 0 {name=CFB w=8u l=8u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 0 1250 3 0 {name=l63 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 0 1310 1 0 {name=l64 sig_type=std_logic lab=SUM}
-T {second integrator, tau with RFB} -40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1280 0 0 {name=CX w=10u l=10u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 420 1250 3 0 {name=l65 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 420 1310 1 0 {name=l66 sig_type=std_logic lab=VSSA}
-T {limits the feedback factor at high frequency} 380 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1280 0 0 {name=MPT w=4u l=4u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 1310 0 1 {name=l67 sig_type=std_logic lab=TAILP}
-C {lab_pin.sym} 820 1280 0 0 {name=l68 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 860 1250 0 1 {name=l69 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 860 1280 0 1 {name=l70 sig_type=std_logic lab=VDDA}
-T {tail 10 uA} 800 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1280 0 0 {name=M1 w=20u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 1310 0 1 {name=l71 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1240 1280 0 0 {name=l72 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1280 1250 0 1 {name=l73 sig_type=std_logic lab=TAILP}
-C {lab_pin.sym} 1280 1280 0 1 {name=l74 sig_type=std_logic lab=TAILP}
-T {input pair, own well} 1220 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1280 0 0 {name=M2 w=20u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1700 1310 0 1 {name=l75 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1660 1280 0 0 {name=l76 sig_type=std_logic lab=VHALF}
-C {lab_pin.sym} 1700 1250 0 1 {name=l77 sig_type=std_logic lab=TAILP}
-C {lab_pin.sym} 1700 1280 0 1 {name=l78 sig_type=std_logic lab=TAILP}
-T {input pair, own well} 1640 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M3 w=2u l=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 20 1570 0 1 {name=l79 sig_type=std_logic lab=D1}
-C {lab_pin.sym} -20 1600 0 0 {name=l80 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 20 1630 0 1 {name=l81 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 20 1600 0 1 {name=l82 sig_type=std_logic lab=VSSA}
-T {mirror, same density as the output stage} -40 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=M4 w=2u l=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 440 1570 0 1 {name=l83 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 400 1600 0 0 {name=l84 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 440 1630 0 1 {name=l85 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 440 1600 0 1 {name=l86 sig_type=std_logic lab=VSSA}
-T {mirror} 380 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=M6 w=24u l=1u ng=12 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 860 1570 0 1 {name=l87 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 820 1600 0 0 {name=l88 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 860 1630 0 1 {name=l89 sig_type=std_logic lab=VSSA}
-C {lab_pin.sym} 860 1600 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-T {output stage, 12 mirror units} 800 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1600 0 0 {name=M7 w=24u l=4u ng=12 model=sg13_hv_pmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 1630 0 1 {name=l91 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 1240 1600 0 0 {name=l92 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1280 1570 0 1 {name=l93 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 1280 1600 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-T {output stage load 60 uA} 1220 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 1600 0 0 {name=CM w=16u l=16u model=cap_cmim spiceprefix=X m=1}
-C {lab_pin.sym} 1680 1570 3 0 {name=l95 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 1680 1630 1 0 {name=l96 sig_type=std_logic lab=MZ}
-T {Miller compensation} 1640 1660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1920 0 0 {name=RZ w=1u l=12u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 0 1890 3 0 {name=l97 sig_type=std_logic lab=MZ}
-C {lab_pin.sym} 0 1950 1 0 {name=l98 sig_type=std_logic lab=SLOW}
-T {moves the Miller zero into the left half plane} -40 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1920 0 0 {name=CP1 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 420 1890 3 0 {name=l99 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 420 1950 1 0 {name=l100 sig_type=std_logic lab=VSSA}
-T {summing node wire} 380 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1920 0 0 {name=CP2 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 1890 3 0 {name=l101 sig_type=std_logic lab=IS}
-C {lab_pin.sym} 840 1950 1 0 {name=l102 sig_type=std_logic lab=VSSA}
-T {input wire} 800 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=CP3 C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1260 1890 3 0 {name=l103 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1260 1950 1 0 {name=l104 sig_type=std_logic lab=VSSA}
-T {gate line} 1220 1980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1920 0 0 {name=CP4 C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1680 1890 3 0 {name=l105 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 1680 1950 1 0 {name=l106 sig_type=std_logic lab=VSSA}
-T {output wire} 1640 1980 0 0 0.2 0.2 {}
+T {shorts the filter while FILT_H low} 380 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 320 0 0 {name=CF w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 840 290 3 0 {name=l27 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 840 350 1 0 {name=l28 sig_type=std_logic lab=VDDA}
+T {gate filter, small enough to slew in 0.5 us} 800 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=MPS w=10u l=4u ng=5 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 350 0 1 {name=l29 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1240 320 0 0 {name=l30 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1280 290 0 1 {name=l31 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1280 320 0 1 {name=l32 sig_type=std_logic lab=VDDA}
+T {25 uA into IS, 5 units} 1220 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 320 0 0 {name=MPFS w=2u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 350 0 1 {name=l33 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 1660 320 0 0 {name=l34 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1700 290 0 1 {name=l35 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1700 320 0 1 {name=l36 sig_type=std_logic lab=VDDA}
+T {follower bias 5 uA} 1640 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPF w=16u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 670 0 1 {name=l37 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} -20 640 0 0 {name=l38 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 20 610 0 1 {name=l39 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 20 640 0 1 {name=l40 sig_type=std_logic lab=NDC}
+T {DC return for IS, weak inversion} -40 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 640 0 0 {name=MPB w=8u l=4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 670 0 1 {name=l41 sig_type=std_logic lab=NBOOST}
+C {lab_pin.sym} 400 640 0 0 {name=l42 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 440 610 0 1 {name=l43 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 640 0 1 {name=l44 sig_type=std_logic lab=VDDA}
+T {20 uA pre-charge of the DC return while the filters are bypassed} 380 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 640 0 0 {name=MSB w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 670 0 1 {name=l45 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 820 640 0 0 {name=l46 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 860 610 0 1 {name=l47 sig_type=std_logic lab=NBOOST}
+C {lab_pin.sym} 860 640 0 1 {name=l48 sig_type=std_logic lab=VDDA}
+T {pre-charge only while FILT_H low} 800 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 640 0 0 {name=CDC w=25u l=25u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 610 3 0 {name=l49 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 1260 670 1 0 {name=l50 sig_type=std_logic lab=VSSA}
+T {holds NDC through large pulses} 1220 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 640 0 0 {name=MSR w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 670 0 1 {name=l51 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1660 640 0 0 {name=l52 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 1700 610 0 1 {name=l53 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 1700 640 0 1 {name=l54 sig_type=std_logic lab=VDDA}
+T {shorts the DC return while FILT_H low} 1640 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 960 0 0 {name=R1 w=0.5u l=40u b=9 body=VSSA model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 0 930 3 0 {name=l55 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 0 990 1 0 {name=l56 sig_type=std_logic lab=NDC}
+T {DC return, sets the long integrator} -40 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 960 0 0 {name=C1 w=44u l=44u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 420 930 3 0 {name=l57 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 420 990 1 0 {name=l58 sig_type=std_logic lab=VSSA}
+T {integrator} 380 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 960 0 0 {name=RA w=0.5u l=13.1u b=4 body=VSSA model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 840 930 3 0 {name=l59 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 840 990 1 0 {name=l60 sig_type=std_logic lab=NA}
+T {first integrator stage} 800 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 960 0 0 {name=CA w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 930 3 0 {name=l61 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1260 990 1 0 {name=l62 sig_type=std_logic lab=VSSA}
+T {first integrator stage} 1220 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 960 0 0 {name=CC w=24u l=24u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1680 930 3 0 {name=l63 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1680 990 1 0 {name=l64 sig_type=std_logic lab=CA}
+T {differentiator} 1640 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1280 0 0 {name=RS w=0.5u l=14.6u b=4 body=VSSA model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 0 1250 3 0 {name=l65 sig_type=std_logic lab=CA}
+C {lab_pin.sym} 0 1310 1 0 {name=l66 sig_type=std_logic lab=SUM}
+T {differentiator, tau with CC} -40 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 1280 0 0 {name=RFB w=0.5u l=64u b=9 body=VSSA model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 420 1250 3 0 {name=l67 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 420 1310 1 0 {name=l68 sig_type=std_logic lab=SUM}
+T {feedback, gain} 380 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 840 1280 0 0 {name=CFB w=8u l=8u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 840 1250 3 0 {name=l69 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 840 1310 1 0 {name=l70 sig_type=std_logic lab=SUM}
+T {second integrator, tau with RFB} 800 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1280 0 0 {name=CX w=10u l=10u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1260 1250 3 0 {name=l71 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 1260 1310 1 0 {name=l72 sig_type=std_logic lab=VSSA}
+T {limits the feedback factor at high frequency} 1220 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1280 0 0 {name=MPT w=4u l=4u ng=2 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 1310 0 1 {name=l73 sig_type=std_logic lab=TAILP}
+C {lab_pin.sym} 1660 1280 0 0 {name=l74 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1700 1250 0 1 {name=l75 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1700 1280 0 1 {name=l76 sig_type=std_logic lab=VDDA}
+T {tail 10 uA} 1640 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=M1 w=20u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1630 0 1 {name=l77 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -20 1600 0 0 {name=l78 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 20 1570 0 1 {name=l79 sig_type=std_logic lab=TAILP}
+C {lab_pin.sym} 20 1600 0 1 {name=l80 sig_type=std_logic lab=TAILP}
+T {input pair, own well} -40 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=M2 w=20u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 1630 0 1 {name=l81 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 400 1600 0 0 {name=l82 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 440 1570 0 1 {name=l83 sig_type=std_logic lab=TAILP}
+C {lab_pin.sym} 440 1600 0 1 {name=l84 sig_type=std_logic lab=TAILP}
+T {input pair, own well} 380 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=M3 w=2u l=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 1570 0 1 {name=l85 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 820 1600 0 0 {name=l86 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 860 1630 0 1 {name=l87 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 1600 0 1 {name=l88 sig_type=std_logic lab=VSSA}
+T {mirror, same density as the output stage} 800 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=M4 w=2u l=1u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 1570 0 1 {name=l89 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1240 1600 0 0 {name=l90 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1280 1630 0 1 {name=l91 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 1600 0 1 {name=l92 sig_type=std_logic lab=VSSA}
+T {mirror} 1220 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1600 0 0 {name=M6 w=24u l=1u ng=12 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 1570 0 1 {name=l93 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 1660 1600 0 0 {name=l94 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1700 1630 0 1 {name=l95 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1700 1600 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+T {output stage, 12 mirror units} 1640 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1920 0 0 {name=M7 w=24u l=4u ng=12 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1950 0 1 {name=l97 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} -20 1920 0 0 {name=l98 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 20 1890 0 1 {name=l99 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 1920 0 1 {name=l100 sig_type=std_logic lab=VDDA}
+T {output stage load 60 uA} -40 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1920 0 0 {name=CM w=16u l=16u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 420 1890 3 0 {name=l101 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 420 1950 1 0 {name=l102 sig_type=std_logic lab=MZ}
+T {Miller compensation} 380 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 1920 0 0 {name=RZ w=1u l=12u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 840 1890 3 0 {name=l103 sig_type=std_logic lab=MZ}
+C {lab_pin.sym} 840 1950 1 0 {name=l104 sig_type=std_logic lab=SLOW}
+T {moves the Miller zero into the left half plane} 800 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1260 1920 0 0 {name=CP1 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1260 1890 3 0 {name=l105 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 1260 1950 1 0 {name=l106 sig_type=std_logic lab=VSSA}
+T {summing node wire} 1220 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1920 0 0 {name=CP2 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1680 1890 3 0 {name=l107 sig_type=std_logic lab=IS}
+C {lab_pin.sym} 1680 1950 1 0 {name=l108 sig_type=std_logic lab=VSSA}
+T {input wire} 1640 1980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2240 0 0 {name=CP3 C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 2210 3 0 {name=l109 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 0 2270 1 0 {name=l110 sig_type=std_logic lab=VSSA}
+T {gate line} -40 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2240 0 0 {name=CP4 C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 420 2210 3 0 {name=l111 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 420 2270 1 0 {name=l112 sig_type=std_logic lab=VSSA}
+T {output wire} 380 2300 0 0 0.2 0.2 {}

@@ -112,7 +112,8 @@ Second reading
      - serious
      - The bypass switches are closed in sleep, so every filter capacitor sits on its own line and
        the wake starts from one state whatever the sleep length. The wakeup bench starts from the
-       sleep operating point, which is that state.
+       sleep operating point, which is that state. The RC-cell sources of the shapers take their
+       current as diodes until ARM_H, so no stored level is needed there either.
      - ``wakeup_time``, ``wakeup_settled``
    * - 16
      - A trigger arm set on a clock edge loses a pulse that comes within a clock period of READY.
@@ -123,10 +124,10 @@ Second reading
      - Tube pulses in sleep pull IN below ground, and its recovery swamps the shapers at READY.
      - serious
      - A sleep clamp holds IN at VDDA until BIAS_EN_H rises.
-     - wakeup bench with ten full-scale pulses in sleep
+     - wakeup bench with ten full-scale pulses in sleep (it also prints the lowest IN in sleep)
    * - 18
      - The planned crossings omit ss with bcs passives at -20 C, ff with wcs passives at 85 C and
        ff at 85 C and 3.0 V.
      - minor
-     - Added to the crossing runs.
-     - crossing runs (``make crossings``)
+     - Added to the list of crossing runs.
+     - crossing runs, not built yet and listed as open

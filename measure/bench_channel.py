@@ -35,14 +35,19 @@ def evaluate(data):
     if trig_rises.size != counted:
         errors += 1
 
-    # The hold that follows no charge gives the pedestal, which a readout subtracts.
+    # A hold without charge ahead of each pulse gives its pedestal, which a readout subtracts;
+    # it also takes out a slow drift of the baseline.
     edges = events.crossings(t, hold, level, "rise")
     holds = [scenario.hold_after(t, hold, level, charge) for charge in charges]
     empty = [edge for edge in edges if not any(abs(edge - h) < 1e-9 for h in holds)]
-    if len(empty) != 1:
-        raise MeasureError(f"{len(empty)} holds without charge, expected one")
-    pedestal = scenario.held_amplitude(t, outq, empty[0], empty[0] + 1e-9)
-    amplitudes = [scenario.held_amplitude(t, outq, c, h) - pedestal for c, h in zip(charges, holds)]
+    amplitudes, pedestals = [], []
+    for charge, edge in zip(charges, holds):
+        before = [e for e in empty if e < charge]
+        if not before:
+            raise MeasureError(f"no hold without charge before the pulse at {charge:g} s")
+        pedestals.append(scenario.held_amplitude(t, outq, before[-1], before[-1] + 1e-9))
+        amplitudes.append(scenario.held_amplitude(t, outq, charge, edge) - pedestals[-1])
+    pedestal = pedestals[0]
     ratio = amplitudes[1] / amplitudes[0] if amplitudes[0] > 0 else float("nan")
     if not abs(ratio / RATIO_EXPECTED - 1) <= RATIO_TOLERANCE:
         errors += 1

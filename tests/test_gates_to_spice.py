@@ -146,8 +146,8 @@ def test_command_line_reports_error(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
-@pytest.mark.skipif(not Path(gates_to_spice.DEFAULT_CELL_SPICE).exists(), reason="PDK not installed")
 def test_kit_pin_order():
+    # A missing kit fails here rather than skipping the check.
     cells = gates_to_spice.read_cell_pins(gates_to_spice.DEFAULT_CELL_SPICE)
     assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
     assert cells["sg13g2_dlhrq_1"] == ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"]

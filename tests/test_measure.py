@@ -168,21 +168,22 @@ def test_loop_without_crossing_fails():
 # CHANNEL SCENARIO
 
 def channel_data(ratio=10.0, extra_trigger=False, ready_at=1.5e-6):
-    t = np.arange(0, 4.6e-6, 1e-9)
+    t = np.arange(0, 5.6e-6, 1e-9)
     pd = np.where(t < 0.3e-6, 1.2, 0.0)
     ready = np.where(t >= ready_at, 1.2, 0.0)
-    small, large = 2.4e-6, 3.8e-6
+    small, large = 3.4e-6, 4.8e-6
     trig_times = [(small + 20e-9, small + 80e-9), (large + 15e-9, large + 200e-9)]
     if extra_trigger:
         trig_times.append((3.0e-6, 3.02e-6))
-    _, trig = square(trig_times, stop=4.6e-6)
-    hold_times = [(small + 100e-9, small + 500e-9), (3.1e-6, 3.5e-6), (large + 100e-9, large + 500e-9)]
-    _, hold = square(hold_times, stop=4.6e-6)
+    _, trig = square(trig_times, stop=5.6e-6)
+    hold_times = [(2.8e-6, 3.2e-6), (small + 100e-9, small + 500e-9), (4.1e-6, 4.5e-6), (large + 100e-9, large + 500e-9)]
+    _, hold = square(hold_times, stop=5.6e-6)
     outq = np.full_like(t, 1.6)
     outq[(t > small + 50e-9) & (t < small + 500e-9)] += 0.03
     outq[t > large + 50e-9] += 0.03 * ratio
+    outq[(t > 2.8e-6) & (t < 3.2e-6)] -= 0.004
     outq[(t > small + 100e-9) & (t < small + 500e-9)] -= 0.004
-    outq[(t > 3.1e-6) & (t < 3.5e-6)] -= 0.004
+    outq[(t > 4.1e-6) & (t < 4.5e-6)] -= 0.004
     outq[(t > large + 100e-9) & (t < large + 500e-9)] -= 0.004
     monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
     return {"pd": (t, pd), "trig": (t, trig), "ready": (t, ready), "outq": (t, outq),
@@ -208,7 +209,7 @@ def test_channel_subtracts_the_pedestal():
 
 
 def test_channel_late_ready_is_an_error():
-    assert bench_channel.evaluate(channel_data(ready_at=2.5e-6))["errors"] >= 1
+    assert bench_channel.evaluate(channel_data(ready_at=3.5e-6))["errors"] >= 1
 
 
 def test_stability_reads_every_loop(tmp_path, monkeypatch, capsys):

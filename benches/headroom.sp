@@ -1,0 +1,40 @@
+Node levels at rest and at the full-scale peak, at gain codes 0 and 15
+.include $ROOT/benches/testbed.spice
+.include $ROOT/netlist/frontend.spice
+
+.param t_q=0.2u code_bits=0 charge=4.8p
+
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VBITS GS 0 {code_bits*vddd}
+VHIGH HIGH 0 {vddd}
+VTRK TRACKS 0 pwl(0 {vddd} {t_q+hold_delay} {vddd} {t_q+hold_delay+1n} 0)
+
+CDET IN 0 20p
+XQ IN anode q={charge} t0={t_q}
+XFE IN GS GS GS GS HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
+
+.options method=gear reltol=1e-4
+.control
+save v(in) v(xfe.xfe.xpre.x) v(xfe.xfe.xpre.y) v(xfe.xfe.xpre.d1) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.slow) v(outq) v(xfe.xfe.xpre.cu)
+foreach code 0 15
+  if $code = 15
+    alterparam code_bits = 1
+    alterparam charge = 1.67p
+  end
+  reset
+  tran 0.2n 0.7u 0 0.5n
+  meas tran code{$code}_x_rest_v find v(xfe.xfe.xpre.x) at=0.15u
+  meas tran code{$code}_x_min_v min v(xfe.xfe.xpre.x) from=0.15u to=0.7u
+  meas tran code{$code}_y_rest_v find v(xfe.xfe.xpre.y) at=0.15u
+  meas tran code{$code}_y_min_v min v(xfe.xfe.xpre.y) from=0.15u to=0.7u
+  meas tran code{$code}_copy_drain_min_v min v(xfe.xfe.xpre.cu) from=0.15u to=0.7u
+  meas tran code{$code}_d1_max_v max v(xfe.xfe.xpre.d1) from=0.15u to=0.7u
+  meas tran code{$code}_if_rest_v find v(xfe.xfe.if) at=0.15u
+  meas tran code{$code}_is_rest_v find v(xfe.xfe.is) at=0.15u
+  meas tran code{$code}_is_min_v min v(xfe.xfe.is) from=0.15u to=0.7u
+  meas tran code{$code}_slow_max_v max v(xfe.xfe.slow) from=0.15u to=0.7u
+  meas tran code{$code}_outq_max_v max v(outq) from=0.15u to=0.7u
+end
+.endc
+.end
