@@ -35,7 +35,13 @@ build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
 	python3 measure/loopbreak.py $< $* --net $(word 1,$(CUT_$*)) \
 		--pins $(subst $(space),$(comma),$(wordlist 2,99,$(CUT_$*))) -o $@
 
-typical: all
+# Python packages of the measurement code, installed once per build folder
+build/.setup: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+typical: build/.setup all
 	signoff sim signoff/channel.toml channel --corner tt
 
 test:
@@ -52,7 +58,7 @@ empty :=
 space := $(empty) $(empty)
 
 # Tests of the measurement and build code, then the whole sign-off; the open items last.
-check: all
+check: build/.setup all
 	python3 -m pytest -q tests
 	@status=0; signoff run signoff/channel.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

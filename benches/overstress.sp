@@ -20,8 +20,8 @@ XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save all
-tran 0.5n 3.4u 0 1n
-linearize 2n
+tran 2n 3.4u 0 1n
+linearize
 write overstress.raw
 .endc
 .end

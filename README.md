@@ -26,6 +26,78 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 RESULTS_TABLE
 
+Every figure above is from the schematic (no block is drawn yet) and from `signoff run
+signoff/channel.toml`, the run that `make check` makes. Where a row holds over corners or mismatch
+samples, the worst value is given with the corner it came from. The channel bench pairs each pulse
+with a hold without charge just ahead of it and subtracts that pedestal, as a readout would.
+
+### Headroom at slow_cold
+
+From `make headroom` (ss, wcs passives, 3.0 V, -20 C, schematic), a 4.8 pC pulse at code 0 and a
+1.67 pC pulse at code 15, both full scale at the mirror output.
+
+HEADROOM_TABLE
+
+### CPU time of the benches
+
+CPU_TABLE
+
+## Recorded runs
+
+These runs are outside CI. Their results are kept here, failures too.
+
+**Power-up** (`make powerup`, tt, schematic). PD is held low and each supply ramps from 0 over
+2 us, the other one 3.8 us later.
+
+| First supply | READY rises | READY before both supplies are up | 3.3 V controls high early | Triggers |
+|---|---|---|---|---|
+| VDDA | once, 0.55 us after both are up | no | none | 0 |
+| VDDD | once, 0.25 us before VDDA reaches 95% | yes, at VDDA of about 2.7 V | ARM_H and TRACK_H | 0 |
+
+With VDDD first the logic waits for BIAS_OK, but the bias reference already flows while VDDA is
+still ramping, so READY comes at about 2.7 V, below the specified range. No trigger and no hold
+came out in either order. A supply monitor on VDDA in the BIAS_OK path is the fix, and it is on
+the list of open items.
+
+**Overstress** (`make overstress`, fast_hot, 3.6 V, schematic). Through a wake and a full-scale
+pulse, 150 of the 243 sg13_hv devices see more than the kit's 3.3 V between two of their
+terminals at some moment. Most are rail-to-rail: the level shifters (48), the gain switches and
+sleep switches of the preamplifier (53 with its clamp and off-state mirror units), the bias block
+(23) and the discriminator output (16). The worst is 3.73 V, on the discriminator's output stage,
+where the edge overshoots the supply. The run writes the full list to `overstress.txt` in its run
+folder. We accept the 3.6 V of the specified supply range on these gates and keep this list for the
+datasheet.
+
+## Ports
+
+| Pin | Direction | Level | Use |
+|---|---|---|---|
+| IN | input | analog, about 2.2 to 2.9 V | anode; the tube pulls current out of the pin |
+| VTH | input | analog, 1.2 to 1.6 V | discriminator threshold, 1.29 V for every corner |
+| VREF | input | 1.20 V | bias reference; sets every current and both baselines |
+| G[3:0] | input | VDDD | gain code, static; gain = 1 + G/8 |
+| PD | input | VDDD | high puts the channel to sleep and resets the logic |
+| CLK | input | VDDD | 5 MHz |
+| HOLD | input | VDDD | high freezes the track-and-hold |
+| TRIG | output | VDDD | discriminator output, armed only after READY |
+| READY | output | VDDD | high once the channel has settled |
+| OUTQ | output | analog, 1.6 to 2.6 V | held charge voltage into 5 pF |
+| VDDA, VSSA | supply | 3.0 to 3.6 V | analog, sg13_hv devices |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic, sg13g2_stdcell |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells: preamp, bias, shaper_fast, shaper_slow, discri, trackhold, lvlup, lvldn |
+| `netlist/` | hand-written SPICE above them: `frontend` (every analog block) and `channel` (the top) |
+| `rtl/` | the wake-up sequencer in SystemVerilog, and its build rules |
+| `flow/` | Yosys synthesis of the sequencer and the writer of its transistor netlist |
+| `benches/` | one ngspice deck a bench, the shared test bed, and the recorded runs |
+| `measure/` | Python that the benches run after ngspice, with its tests in `tests/` |
+| `signoff/` | the sign-off configuration, the copied limits and the open items |
+| `doc/` | the design review and the design failures |
+
 ## Use
 
 The channel at the typical corner, with its figures printed:
