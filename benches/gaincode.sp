@@ -18,6 +18,9 @@ XQ IN anode q=0.8p t0={t_q}
 XFE IN GS0 GS1 GS2 GS3 HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
+* With mismatch some operating points are found only with a 1 Gohm shunt at every node. This
+* deck measures no supply current, and the shunt droops a held 1 V by 0.5 mV/us.
+.options rshunt=1e9
 .control
 save v(outq) v(tracks) v(xq.mon)
 let code = 0

@@ -26,6 +26,9 @@ IAC 0 INN dc 0 ac 1
 XFE INN LOW LOW LOW LOW HIGH HIGH HIGH DISCN OUTQN VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
+* With mismatch some operating points are found only with a 1 Gohm shunt at every node. This
+* deck measures no supply current, and the shunt droops a held 1 V by 0.5 mV/us.
+.options rshunt=1e9
 .control
 noise v(xfe.xfe.fast) IAC dec 20 1k 1G
 setplot noise1
