@@ -52,12 +52,14 @@ First reading
      - serious
      - BIAS_OK resets the sequencer with PD, every shifted control is safe at 0, and lvlup powers
        up at 0.
-     - power-up run with each supply first (``make powerup``), logic reset test
+     - power-up run with each supply first (``make powerup``, recorded in the README: with VDDD
+       first READY rises at about 2.7 V of VDDA, so a supply monitor is still open), logic reset
+       test (not built yet)
    * - 7
      - Rail-to-rail gates see 3.6 V at fast_hot against the 3.3 V rating.
      - serious
      - The supply range stands; every device above 3.3 V at fast_hot is reported.
-     - overstress report (``make overstress``)
+     - overstress report (``make overstress``, recorded in the README)
    * - 8
      - Sixteen pulses in one transient leave 23 to 37% of the previous pulse at each hold.
      - serious

@@ -24,23 +24,73 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | Figure | Run and corner | Status |
+|---|---|---|---|---|
+| function_typical | 0 errors | 0 errors (READY 0.95 us after release, 2 triggers, ratio 9.94) | channel bench, `signoff sim`, tt | met |
+| fast_enc | 2 fC | 1.13 fC at 27 C, 1.28 fC worst (fast_hot, 85 C) | enc bench, `signoff run`, every corner at -20, 27, 85 C | met |
+| input_impedance | 500 ohm | 252 ohm at 27 C, 496 ohm worst (fast_hot, 85 C) | zin bench, `signoff run`, every corner at -20, 27, 85 C | met |
+| power_active | 5 mW | 3.67 mW (code 15), 2.48 mW at code 0 | power bench, `signoff sim`, tt | met |
+| power_down_current | 2 uA | 1.03 uA at 85 C, 0.92 uA at 27 C | power bench, `signoff sim`, tt | met at tt, open at the other corners |
+| wakeup_time | 2 us | 1.70 us (READY at 1.05 us) | wakeup bench, `signoff sim`, tt | met at tt |
+| wakeup_settled | 5% | 20.8% | wakeup bench, `signoff sim`, tt | open |
+| quiet_before_ready | 0 events | 0 | wakeup bench, `signoff sim`, tt | met at tt |
+| trigger_right_after_ready (own row) | 1 pulse | 1 | wakeup bench, `signoff sim`, tt | met at tt |
+| slow_nonlinearity | 2% FS | 0.63% FS, 208 mV/pC | linearity bench, `signoff sim`, tt | met at tt |
+| trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in every sample that ran at tt | trigger bench, `signoff run`, tt, 8 samples | open: some samples lose their operating point |
+| threshold_over_noise | 5 sigma | 13.0 sigma worst sample at tt (4.1 mV rms at FAST) | trigger bench, `signoff run`, tt, 8 samples | open |
+| gain_code_linearity | 2% | no value: operating points lost at some codes | gaincode bench, `signoff run`, tt, 8 samples | open |
+| phase margins (input, fast, slow, bias) | 45 deg | 65.1, 92.8, 64.5 and 83.1 deg | stability bench, `signoff sim`, tt | met at tt |
+| model_agreement, logic rows | | not built yet | | open |
 
-Every figure above is from the schematic (no block is drawn yet) and from `signoff run
-signoff/channel.toml`, the run that `make check` makes. Where a row holds over corners or mismatch
-samples, the worst value is given with the corner it came from. The channel bench pairs each pulse
-with a hold without charge just ahead of it and subtracts that pedestal, as a readout would.
+The typical-corner values asked for by the plan are ENC 1.13 fC, Zin 252 ohm at 10 MHz, 3.67 mW
+active and 1.7 us of wake-up. The stretch rows are printed by every run and gate nothing: ENC
+reaches 1.03 to 1.28 fC against the stretch 1 fC, and the wake-up 1.7 us against 1 us.
+
+Every figure above is from the schematic, since no block is drawn yet. `signoff run` is the whole
+sign-off of a clean clone that `make check` starts; `signoff sim` is the same bench at one corner
+(`signoff sim signoff/channel.toml BENCH --corner tt`). Rows marked open are listed, with their
+reasons, in `signoff/pending`. The whole sign-off of this design did not finish within the session
+that built it, so the rows that run at slow_cold and fast_hot and are not in the table above are
+listed there until a whole run has shown them. The channel bench pairs each pulse with a hold
+without charge just ahead of it and subtracts that pedestal, as a readout would.
 
 ### Headroom at slow_cold
 
 From `make headroom` (ss, wcs passives, 3.0 V, -20 C, schematic), a 4.8 pC pulse at code 0 and a
 1.67 pC pulse at code 15, both full scale at the mirror output.
 
-HEADROOM_TABLE
+| Node | Code 0, 4.8 pC | Code 15, 1.67 pC | Limit it must respect |
+|---|---|---|---|
+| X (IN side of the loop) at rest / lowest | 2.196 / 2.112 V | 2.196 / 2.169 V | VDDA - X above the Vov of M1 at the peak |
+| Y (gate of M1) at rest / lowest | 1.945 / 1.540 V | 1.945 / 1.773 V | X - Y above the saturation voltage of M2 |
+| Drain of the output copies, lowest | 2.168 V | 2.169 V | VDDA - drain above the Vov of the copies at the peak |
+| D1 (N1 diode), highest | 1.380 V | 1.369 V | under the cascode gate plus one threshold |
+| IF at rest | 1.398 V | 1.244 V | above 0.5 V for the fast copy |
+| IS at rest / lowest | 1.438 / 0.758 V | 1.333 / 0.645 V | above 0.5 V for the slow copy |
+| SLOW, highest | 1.522 V | 1.515 V | |
+| OUTQ, highest | 2.569 V | 2.563 V | 0.43 V under VDDA for the follower's source |
 
 ### CPU time of the benches
 
-CPU_TABLE
+Wall time of one ngspice run on one thread, measured on an 8-core machine that was running other
+benches at the same time. Trigger, gain code, ENC and Zin are from the `signoff run` of the
+clean clone; the others from single `signoff sim` runs at tt.
+
+| Bench | Runs in a whole sign-off | Minutes a run |
+|---|---|---|
+| trigger | 24 (3 corners, 8 samples) | 7.4 |
+| gaincode | 24 (3 corners, 8 samples) | 7.2 |
+| enc | 9 (3 corners, 3 temperatures) | 1.5 |
+| zin | 9 (3 corners, 3 temperatures) | 0.4 |
+| channel | 3 | 4.0 |
+| wakeup | 3 | 5.2 |
+| power | 4 | 4.9 |
+| linearity | 3 | 3.0 |
+| stability | 3 | 3.0 |
+
+That is about 430 CPU-minutes, so a whole sign-off takes close to an hour on 8 cores, twice the
+30-minute aim. Trigger, gain code, wake-up, power and channel are over 3 minutes a run and are the
+ones to cut down before any sample is added.
 
 ## Recorded runs
 
