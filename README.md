@@ -35,7 +35,7 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 | wakeup_settled | 5% | 20.8% | wakeup bench, `signoff sim`, tt | open |
 | quiet_before_ready | 0 events | 0 | wakeup bench, `signoff sim`, tt | met at tt |
 | trigger_right_after_ready (own row) | 1 pulse | 1 | wakeup bench, `signoff sim`, tt | met at tt |
-| slow_nonlinearity | 2% FS | 0.63% FS, 208 mV/pC | linearity bench, `signoff sim`, tt | met at tt |
+| slow_nonlinearity | 2% FS | 0.63% FS at tt (208 mV/pC), 0.79% FS worst (fast_hot) | linearity bench, `signoff run`, every corner | met |
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in every sample that ran at tt | trigger bench, `signoff run`, tt, 8 samples | open: some samples lose their operating point |
 | threshold_over_noise | 5 sigma | 13.0 sigma worst sample at tt (4.1 mV rms at FAST) | trigger bench, `signoff run`, tt, 8 samples | open |
 | gain_code_linearity | 2% | no value: operating points lost at some codes | gaincode bench, `signoff run`, tt, 8 samples | open |
