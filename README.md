@@ -26,15 +26,15 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 | Row | Limit | Figure | Run and corner | Status |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0 errors (READY 0.95 us after release, 2 triggers, ratio 9.94) | channel bench, `signoff sim`, tt | met |
+| function_typical | 0 errors | 0 errors (READY 0.95 us after release, 2 triggers, ratio 9.94) | channel bench, `signoff run`, tt | met |
 | fast_enc | 2 fC | 1.13 fC at 27 C, 1.28 fC worst (fast_hot, 85 C) | enc bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 252 ohm at 27 C, 496 ohm worst (fast_hot, 85 C) | zin bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | power_active | 5 mW | 3.67 mW (code 15), 2.48 mW at code 0 | power bench, `signoff sim`, tt | met |
 | power_down_current | 2 uA | 1.03 uA at 85 C, 0.92 uA at 27 C | power bench, `signoff sim`, tt | met at tt, open at the other corners |
-| wakeup_time | 2 us | 1.70 us (READY at 1.05 us) | wakeup bench, `signoff sim`, tt | met at tt |
-| wakeup_settled | 5% | 20.8% | wakeup bench, `signoff sim`, tt | open |
-| quiet_before_ready | 0 events | 0 | wakeup bench, `signoff sim`, tt | met at tt |
-| trigger_right_after_ready (own row) | 1 pulse | 1 | wakeup bench, `signoff sim`, tt | met at tt |
+| wakeup_time | 2 us | 1.70 us at every corner (READY at 1.05 us) | wakeup bench, `signoff run`, every corner | met |
+| wakeup_settled | 5% | 20.8% at tt, 23.5% worst (fast_hot) | wakeup bench, `signoff run`, every corner | open |
+| quiet_before_ready | 0 events | 0 at every corner | wakeup bench, `signoff run`, every corner | met |
+| trigger_right_after_ready (own row) | 1 pulse | 1 at tt and fast_hot, 0 at slow_cold | wakeup bench, `signoff run`, every corner | open |
 | slow_nonlinearity | 2% FS | 0.63% FS at tt (208 mV/pC), 0.79% FS worst (fast_hot) | linearity bench, `signoff run`, every corner | met |
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in every sample that ran at tt | trigger bench, `signoff run`, tt, 8 samples | open: some samples lose their operating point |
 | threshold_over_noise | 5 sigma | 13.0 sigma worst sample at tt (4.1 mV rms at FAST) | trigger bench, `signoff run`, tt, 8 samples | open |
