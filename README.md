@@ -30,7 +30,7 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 | fast_enc | 2 fC | 1.13 fC at 27 C, 1.28 fC worst (fast_hot, 85 C) | enc bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 252 ohm at 27 C, 496 ohm worst (fast_hot, 85 C) | zin bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | power_active | 5 mW | 3.67 mW (code 15), 2.48 mW at code 0 | power bench, `signoff sim`, tt | met |
-| power_down_current | 2 uA | 1.03 uA at 85 C, 0.92 uA at 27 C | power bench, `signoff sim`, tt | met at tt, open at the other corners |
+| power_down_current | 2 uA | 1.03 uA at tt and 85 C, 1.39 uA worst (fast_hot, 85 C) | power bench, `signoff run`, every corner at 85 C | met |
 | wakeup_time | 2 us | 1.70 us at every corner (READY at 1.05 us) | wakeup bench, `signoff run`, every corner | met |
 | wakeup_settled | 5% | 20.8% at tt, 23.5% worst (fast_hot) | wakeup bench, `signoff run`, every corner | open |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup bench, `signoff run`, every corner | met |
@@ -39,7 +39,7 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in every sample that ran at tt | trigger bench, `signoff run`, tt, 8 samples | open: some samples lose their operating point |
 | threshold_over_noise | 5 sigma | 13.0 sigma worst sample at tt (4.1 mV rms at FAST) | trigger bench, `signoff run`, tt, 8 samples | open |
 | gain_code_linearity | 2% | no value: operating points lost at some codes | gaincode bench, `signoff run`, tt, 8 samples | open |
-| phase margins (input, fast, slow, bias) | 45 deg | 65.1, 92.8, 64.5 and 83.1 deg | stability bench, `signoff sim`, tt | met at tt |
+| phase margins (input, fast, slow, bias) | 45 deg | 65.1, 92.8, 64.5 and 83.1 deg at tt; worst 60.2 (input, slow_cold) and 59.8 (slow amplifier, fast_hot) | stability bench, `signoff run`, every corner | met |
 | model_agreement, logic rows | | not built yet | | open |
 
 The typical-corner values asked for by the plan are ENC 1.13 fC, Zin 252 ohm at 10 MHz, 3.67 mW
