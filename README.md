@@ -27,6 +27,7 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 | Row | Limit | Figure | Run and corner | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 errors (READY 0.95 us after release, 2 triggers, ratio 9.94) | channel bench, `signoff run`, tt | met |
+| function_corners | 0 errors | 0 errors at every corner | channel bench, `signoff run`, every corner | met |
 | fast_enc | 2 fC | 1.13 fC at 27 C, 1.28 fC worst (fast_hot, 85 C) | enc bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 252 ohm at 27 C, 496 ohm worst (fast_hot, 85 C) | zin bench, `signoff run`, every corner at -20, 27, 85 C | met |
 | power_active | 5 mW | 3.67 mW (code 15), 2.48 mW at code 0 | power bench, `signoff sim`, tt | met |
