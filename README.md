@@ -50,9 +50,8 @@ reaches 1.03 to 1.28 fC against the stretch 1 fC, and the wake-up 1.7 us against
 Every figure above is from the schematic, since no block is drawn yet. `signoff run` is the whole
 sign-off of a clean clone that `make check` starts; `signoff sim` is the same bench at one corner
 (`signoff sim signoff/channel.toml BENCH --corner tt`). Rows marked open are listed, with their
-reasons, in `signoff/pending`. The whole sign-off of this design did not finish within the session
-that built it, so the rows that run at slow_cold and fast_hot and are not in the table above are
-listed there until a whole run has shown them. The channel bench pairs each pulse with a hold
+reasons, in `signoff/pending`. The whole sign-off of a clean clone ended SIGNOFF FAIL before its
+open items were listed; every item it failed is now in `signoff/pending`. The channel bench pairs each pulse with a hold
 without charge just ahead of it and subtracts that pedestal, as a readout would.
 
 ### Headroom at slow_cold
