@@ -90,11 +90,11 @@ C {lab_pin.sym} 860 670 0 1 {name=l51 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 860 640 0 1 {name=l52 sig_type=std_logic lab=VSSA}
 T {load mirror} 800 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 640 0 0 {name=MNC w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
-C {lab_pin.sym} 1280 610 0 1 {name=l53 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1280 610 0 1 {name=l53 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1240 640 0 0 {name=l54 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1280 670 0 1 {name=l55 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1280 640 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {stops N1 about a threshold below D1, off near the trip point} 1220 700 0 0 0.2 0.2 {}
+T {stops N1 about a threshold below D1, off near the trip point; fed from VDDA, since a clamp into TAIL made a second loop with no unique operating point} 1220 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 640 0 0 {name=MNH1 w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 610 0 1 {name=l57 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1660 640 0 0 {name=l58 sig_type=std_logic lab=DISC_H}
@@ -173,3 +173,10 @@ C {sg13g2_pr/cap_cpara.sym} 1260 1600 0 0 {name=CW5 C=20f model=cparasitic spice
 C {lab_pin.sym} 1260 1570 3 0 {name=l105 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1260 1630 1 0 {name=l106 sig_type=std_logic lab=VSSA}
 T {bias line} 1220 1660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2240 0 0 {name=MIBZ w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 2210 0 1 {name=l107 sig_type=std_logic lab=IB}
+C {lab_pin.sym} -20 2240 0 0 {name=l108 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 2270 0 1 {name=l109 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 2240 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+T {bias input to VSSA in sleep, its series switch leaves it open} -40 2300 0 0 0.2 0.2 {}

@@ -33,18 +33,18 @@ C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=an}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {matches MN1 so both edges see the same fight} 1220 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP1 w=0.8u l=0.8u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=MP1 w=0.8u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 30 0 1 {name=l17 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
-T {weak latch PMOS, wider than MP2 so xb wins at power-up} 1640 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MP2 w=0.5u l=0.8u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {weak latch PMOS, wider than MP2 so xb wins at power-up; 2 um long so the pull-downs win by far and the DC state follows A} 1640 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MP2 w=0.5u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 350 0 1 {name=l21 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 320 0 0 {name=l22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 20 290 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 320 0 1 {name=l24 sig_type=std_logic lab=VDDA}
-T {weak latch PMOS, the losing side at power-up} -40 380 0 0 0.2 0.2 {}
+T {weak latch PMOS, the losing side at power-up, 2 um long like MP1} -40 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 320 0 0 {name=C1 w=3u l=3u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 420 290 3 0 {name=l25 sig_type=std_logic lab=x}
 C {lab_pin.sym} 420 350 1 0 {name=l26 sig_type=std_logic lab=VSS}

@@ -413,20 +413,16 @@ C {lab_pin.sym} -20 4800 0 0 {name=l280 sig_type=std_logic lab=G_H0}
 C {lab_pin.sym} 20 4830 0 1 {name=l281 sig_type=std_logic lab=PD0}
 C {lab_pin.sym} 20 4800 0 1 {name=l282 sig_type=std_logic lab=VSSA}
 T {pedestal switch} -40 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 4800 0 0 {name=RR w=2u l=145u body=VSSA b=0 model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 420 4770 3 0 {name=l283 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 420 4830 1 0 {name=l284 sig_type=std_logic lab=VR}
-T {sets VDDA minus X at about 0.75 V at 40 uA} 380 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 4800 0 0 {name=MR2 w=40u l=0.4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 4800 0 0 {name=MR2 w=80u l=0.4u ng=8 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 860 4830 0 1 {name=l285 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 820 4800 0 0 {name=l286 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 860 4770 0 1 {name=l287 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 860 4800 0 1 {name=l288 sig_type=std_logic lab=VR}
-T {replica of M2 at 1/3.75 of I_B} 800 4860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1260 4800 0 0 {name=RRC w=2u l=56u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+T {replica of M2 at its current density, 40 uA} 800 4860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 4800 0 0 {name=RRC w=2u l=85u body=VSSA b=0 model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 1260 4770 3 0 {name=l289 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1260 4830 1 0 {name=l290 sig_type=std_logic lab=VBC}
-T {output cascodes 0.3 V under VB2, keeps the copies saturated at the full-scale peak} 1220 4860 0 0 0.2 0.2 {}
+T {output cascodes 0.45 V under VB2, keeps the copies saturated at the full-scale peak at fast_hot} 1220 4860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 4800 0 0 {name=MRS w=16u l=4u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 4770 0 1 {name=l291 sig_type=std_logic lab=VBC}
 C {lab_pin.sym} 1660 4800 0 0 {name=l292 sig_type=std_logic lab=VBN}
@@ -464,3 +460,70 @@ C {lab_pin.sym} 400 5440 0 0 {name=l310 sig_type=std_logic lab=FILT_H}
 C {lab_pin.sym} 440 5410 0 1 {name=l311 sig_type=std_logic lab=VBCF}
 C {lab_pin.sym} 440 5440 0 1 {name=l312 sig_type=std_logic lab=VDDA}
 T {bypasses the cascode filter while FILT_H is low} 380 5500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6080 0 0 {name=MRP w=160u l=1u ng=32 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 6110 0 1 {name=l313 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -20 6080 0 0 {name=l314 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 20 6050 0 1 {name=l315 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 6080 0 1 {name=l316 sig_type=std_logic lab=VDDA}
+T {replica of M1 at 1/7.5 of its current density, so VDDA minus X follows the source-gate voltage of M1} -40 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 6080 0 0 {name=MSLY w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 6110 0 1 {name=l317 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 400 6080 0 0 {name=l318 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 440 6050 0 1 {name=l319 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 6080 0 1 {name=l320 sig_type=std_logic lab=VDDA}
+T {holds the mirror gate at VDDA in sleep} 380 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 6080 0 0 {name=MSLCU w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 6110 0 1 {name=l321 sig_type=std_logic lab=CU}
+C {lab_pin.sym} 820 6080 0 0 {name=l322 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 860 6050 0 1 {name=l323 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 860 6080 0 1 {name=l324 sig_type=std_logic lab=VDDA}
+T {array drain to VDDA in sleep} 800 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 6080 0 0 {name=MSLC3 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 6110 0 1 {name=l325 sig_type=std_logic lab=C3}
+C {lab_pin.sym} 1240 6080 0 0 {name=l326 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1280 6050 0 1 {name=l327 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1280 6080 0 1 {name=l328 sig_type=std_logic lab=VDDA}
+T {array drain to VDDA in sleep} 1220 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 6080 0 0 {name=MSLC2 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 6110 0 1 {name=l329 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 1660 6080 0 0 {name=l330 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1700 6050 0 1 {name=l331 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1700 6080 0 1 {name=l332 sig_type=std_logic lab=VDDA}
+T {array drain to VDDA in sleep} 1640 6140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 6400 0 0 {name=MSLC1 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 6430 0 1 {name=l333 sig_type=std_logic lab=C1}
+C {lab_pin.sym} -20 6400 0 0 {name=l334 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 20 6370 0 1 {name=l335 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 6400 0 1 {name=l336 sig_type=std_logic lab=VDDA}
+T {array drain to VDDA in sleep} -40 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 6400 0 0 {name=MSLC0 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 6430 0 1 {name=l337 sig_type=std_logic lab=C0}
+C {lab_pin.sym} 400 6400 0 0 {name=l338 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 440 6370 0 1 {name=l339 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 6400 0 1 {name=l340 sig_type=std_logic lab=VDDA}
+T {array drain to VDDA in sleep} 380 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 6400 0 0 {name=MENP w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 6430 0 1 {name=l341 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 6400 0 0 {name=l342 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 860 6370 0 1 {name=l343 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 860 6400 0 1 {name=l344 sig_type=std_logic lab=VDDA}
+T {complement of BIAS_EN_H} 800 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 6400 0 0 {name=MENN w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 6370 0 1 {name=l345 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1240 6400 0 0 {name=l346 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1280 6430 0 1 {name=l347 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 6400 0 1 {name=l348 sig_type=std_logic lab=VSSA}
+T {complement of BIAS_EN_H} 1220 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 6400 0 0 {name=MSLD w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 6370 0 1 {name=l349 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1660 6400 0 0 {name=l350 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1700 6430 0 1 {name=l351 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1700 6400 0 1 {name=l352 sig_type=std_logic lab=VSSA}
+T {N1 to VSSA in sleep} 1640 6460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 7040 0 0 {name=MSLB w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 7070 0 1 {name=l353 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} -20 7040 0 0 {name=l354 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 20 7010 0 1 {name=l355 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 7040 0 1 {name=l356 sig_type=std_logic lab=VDDA}
+T {replica line to VDDA in sleep, turns M2 and the cascodes off} -40 7100 0 0 0.2 0.2 {}

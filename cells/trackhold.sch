@@ -9,6 +9,7 @@ C {ipin.sym} -600 40 0 0 {name=p2 lab=TRACK_H}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=ARM_H}
 C {iopin.sym} -600 120 0 0 {name=p4 lab=VHALF}
 C {ipin.sym} -600 160 0 0 {name=p5 lab=IB}
+C {ipin.sym} -600 180 0 0 {name=p9 lab=EN_H}
 C {opin.sym} -600 200 0 0 {name=p6 lab=OUTQ}
 C {iopin.sym} -600 240 0 0 {name=p7 lab=VDDA}
 C {iopin.sym} -600 280 0 0 {name=p8 lab=VSSA}
@@ -100,3 +101,28 @@ C {sg13g2_pr/cap_cpara.sym} 420 960 0 0 {name=CW4 C=20f model=cparasitic spicepr
 C {lab_pin.sym} 420 930 3 0 {name=l57 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 990 1 0 {name=l58 sig_type=std_logic lab=VSSA}
 T {bias line} 380 1020 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=MPBZ w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 1630 0 1 {name=l59 sig_type=std_logic lab=PB}
+C {lab_pin.sym} -20 1600 0 0 {name=l60 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 20 1570 0 1 {name=l61 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 1600 0 1 {name=l62 sig_type=std_logic lab=VDDA}
+T {follower load off in sleep} -40 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1600 0 0 {name=MPE w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 1630 0 1 {name=l63 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 400 1600 0 0 {name=l64 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 440 1570 0 1 {name=l65 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 1600 0 1 {name=l66 sig_type=std_logic lab=VDDA}
+T {complement of EN_H} 380 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MNE w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 1570 0 1 {name=l67 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 1600 0 0 {name=l68 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 860 1630 0 1 {name=l69 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 1600 0 1 {name=l70 sig_type=std_logic lab=VSSA}
+T {complement of EN_H} 800 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MNOZ w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 1570 0 1 {name=l71 sig_type=std_logic lab=OUTQ}
+C {lab_pin.sym} 1240 1600 0 0 {name=l72 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 1630 0 1 {name=l73 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 1600 0 1 {name=l74 sig_type=std_logic lab=VSSA}
+T {OUTQ to VSSA in sleep} 1220 1660 0 0 0.2 0.2 {}

@@ -1,29 +1,29 @@
-"""Wake-up time and error, events before READY, and the trigger right after READY."""
+"""Wake-up time and error of a pulse right after READY, and the events of a separate wake before READY."""
 import os
 
 from measure import events, scenario
 from measure.wave import MeasureError, emit, load
 
 TRIG_WINDOW = (-10e-9, 300e-9)
+CLOCK_PERIOD = 200e-9
+
+
+def release_and_ready(t, pd, ready):
+    level = scenario.logic_level(t, pd)
+    release = float(events.crossings(t, pd, level, "fall")[0])
+    return level, release, events.first_rise(t, ready, level, after=release)
 
 
 def evaluate(data):
     t, pd = data["pd"]
-    level = scenario.logic_level(t, pd)
-    trig, ready, outq, hold, track_h = (data[k][1] for k in ("trig", "ready", "outq", "hold", "track_h"))
-    early, after, settled = (scenario.pulse_time(t, data[k][1]) for k in ("q_early", "q_after", "q_settled"))
+    trig, ready, outq, hold = (data[k][1] for k in ("trig", "ready", "outq", "hold"))
+    level, release, ready_time = release_and_ready(t, pd, ready)
+    after, settled = (scenario.pulse_time(t, data[k][1]) for k in ("q_after", "q_settled"))
 
-    release = float(events.crossings(t, pd, level, "fall")[0])
-    ready_time = events.first_rise(t, ready, level, after=release)
-    if ready_time >= after:
-        raise MeasureError(f"READY rose {(ready_time - release) * 1e6:.3f} us after release, "
-                           "later than the pulse meant to follow it")
-
-    trig_early = events.crossings(t, trig, level, "rise")
-    trig_early = trig_early[trig_early < ready_time]
-    track_level = max(track_h) / 2
-    holds_early = events.crossings(t, track_h, track_level, "fall")
-    holds_early = holds_early[holds_early < ready_time]
+    lead = after - ready_time
+    if not 0 < lead <= CLOCK_PERIOD:
+        raise MeasureError(f"the measured pulse came {lead * 1e9:.0f} ns after READY, "
+                           "outside the clock period that follows it")
 
     hold_after = scenario.hold_after(t, hold, level, after)
     amplitude_after = scenario.held_amplitude(t, outq, after, hold_after)
@@ -34,19 +34,37 @@ def evaluate(data):
     return {
         "wake_us": (hold_after - release) * 1e6,
         "error_pct": abs(amplitude_after / amplitude_settled - 1) * 100,
-        "early_events": trig_early.size + holds_early.size,
         "trig_after_ready": events.pulses(t, trig, level, after + TRIG_WINDOW[0], after + TRIG_WINDOW[1]),
         "ready_us": (ready_time - release) * 1e6,
+        "pulse_after_ready_ns": lead * 1e9,
         "amp_after_mv": amplitude_after * 1e3,
         "amp_settled_mv": amplitude_settled * 1e3,
+    }
+
+
+def evaluate_early(data):
+    t, pd = data["pd"]
+    trig, ready, track_h = (data[k][1] for k in ("trig", "ready", "track_h"))
+    level, release, ready_time = release_and_ready(t, pd, ready)
+    early = scenario.pulse_time(t, data["q_early"][1])
+    if early >= ready_time:
+        raise MeasureError("the early pulse came after READY")
+
+    trig_early = events.crossings(t, trig, level, "rise")
+    holds_early = events.crossings(t, track_h, max(track_h) / 2, "fall")
+    return {
+        "early_events": int((trig_early < ready_time).sum() + (holds_early < ready_time).sum()),
         "early_pulse_before_ready_us": (ready_time - early) * 1e6,
     }
 
 
 def main():
-    names = ["pd", "trig", "ready", "outq", "hold", "track_h", "q_early", "q_after", "q_settled"]
-    data = load(os.path.join(scenario.run_dir(), "wakeup.txt"), names)
-    for name, value in evaluate(data).items():
+    folder = scenario.run_dir()
+    names = ["pd", "trig", "ready", "outq", "hold", "track_h", "q_after", "q_settled"]
+    figures = evaluate(load(os.path.join(folder, "wakeup.txt"), names))
+    names = ["pd", "trig", "ready", "track_h", "q_early"]
+    figures.update(evaluate_early(load(os.path.join(folder, "wakeup_early.txt"), names)))
+    for name, value in figures.items():
         emit(name, value)
 
 
