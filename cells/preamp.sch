@@ -212,7 +212,7 @@ C {lab_pin.sym} 820 2240 0 0 {name=l148 sig_type=std_logic lab=GC1}
 C {lab_pin.sym} 860 2210 0 1 {name=l149 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 860 2240 0 1 {name=l150 sig_type=std_logic lab=VDDA}
 T {branch 2 cascode} 800 2300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2240 0 0 {name=MC0 w=50u l=0.4u ng=3 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2240 0 0 {name=MC0 w=50u l=0.4u ng=5 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1280 2270 0 1 {name=l151 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1240 2240 0 0 {name=l152 sig_type=std_logic lab=GC0}
 C {lab_pin.sym} 1280 2210 0 1 {name=l153 sig_type=std_logic lab=C0}
@@ -294,10 +294,6 @@ C {lab_pin.sym} 400 3200 0 0 {name=l204 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 440 3230 0 1 {name=l205 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 440 3200 0 1 {name=l206 sig_type=std_logic lab=VSSA}
 T {slow copy x1/2} 380 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 3200 0 0 {name=CD1 C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 840 3170 3 0 {name=l207 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 840 3230 1 0 {name=l208 sig_type=std_logic lab=VSSA}
-T {array wiring} 800 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3200 0 0 {name=MB w=16u l=4u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1280 3170 0 1 {name=l209 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1240 3200 0 0 {name=l210 sig_type=std_logic lab=IB}
