@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean powerup overstress headroom
+.PHONY: all cells loops typical test check signoff clean powerup overstress headroom layout preamp-signoff
 
 all: cells loops logic
 
@@ -34,6 +34,31 @@ loops: $(LOOP_NETLISTS)
 build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
 	python3 measure/loopbreak.py $< $* --net $(word 1,$(CUT_$*)) \
 		--pins $(subst $(space),$(comma),$(wordlist 2,99,$(CUT_$*))) -o $@
+
+# LAYOUT
+# The preamplifier is drawn by a Magic script. Magic writes its rppd without EXTBlock, which
+# finish.py adds. The schematic for LVS drops the estimated wire load, which extraction replaces.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/preamp.gds build/layout/preamp.spice
+
+build/layout/preamp.gds: layout/preamp.tcl layout/finish.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp.tcl > build/layout/magic.log 2>&1 \
+		|| (tail -20 build/layout/magic.log; exit 1)
+	@grep -q '^AREA' build/layout/magic.log || (grep -i error build/layout/magic.log; exit 1)
+	$(PYTHON_EXE) layout/finish.py build/layout/preamp_magic.gds $@
+
+build/layout/preamp.spice: build/cells/preamp.spice
+	@mkdir -p build/layout
+	grep -v -i ' cparasitic ' $< > $@
+
+doc/preamp_layout.png: build/layout/preamp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+preamp-signoff: cells layout
+	signoff run signoff/preamp.toml
 
 # Python packages of the measurement code, installed once per build folder
 build/.setup: requirements.txt
