@@ -1,6 +1,13 @@
 Input impedance at 10 MHz of the drawn preamplifier, shaper inputs as its load, gain codes 0 and 15
 .include $ROOT/benches/testbed.spice
 
+* The bias cell, the shapers and the level shifters are the bench's own, from their schematics,
+* so that the row judges the drawn preamplifier alone.
+.include $ROOT/build/cells/bias.spice
+.include $ROOT/build/cells/shaper_fast.spice
+.include $ROOT/build/cells/shaper_slow.spice
+.include $ROOT/build/cells/lvlup.spice
+
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VLOW LOW 0 0
