@@ -1,5 +1,3 @@
-"""Add the EXTBlock that Magic leaves out of its rppd cells, so the kit's decks see the resistors."""
-
 import sys
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Draw the preamplifier's layout into a small PNG: wells, diffusion, poly, metals and MIM."""
-
 import sys
 
 import klayout.db as db

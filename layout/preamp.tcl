@@ -1,22 +1,11 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/preamp.tcl
-#
-# Devices stand in rows, each row in its own guard ring. Every terminal is taken to a channel of
-# Metal3 tracks: drains, sources and ring taps down on Metal2 into the channel below the row, gates
-# and resistor heads up into the channel above it. Nets that meet more than one channel are joined
-# by Metal4 risers in a band at the left edge, where the ports are labelled.
-
-set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/preamp_magic.gds"}]
-
 # DEVICES
-# Fets: name drain gate source w-per-finger l fingers. The gencell's w is one finger's width.
-# Resistors: name ends... w l segments, drawn as straight segments in series.
-# Capacitors: name top-plate bottom-plate w l.
+# Fets are name, drain, gate, source, w, l and fingers, where w is one finger's width as the
+# gencell takes it. Resistors are name, two ends, w, l and the count of straight segments in series.
+# Capacitors are name, top plate, bottom plate, w and l.
 
 set ports {IN G_H0 G_H1 G_H2 G_H3 IB FILT_H BIAS_EN_H IF IS VDDA VSSA}
 
-# Mirror array: M1 on X, the unity output CU, branches C3..C0, in one common-centroid row
-set units {}
+# Mirror array in one common-centroid row, a dummy at each end
 foreach {first last net} {1 8 X 9 16 CU 17 24 C3 25 28 C2 29 30 C1 31 31 C0} {
     for {set k $first} {$k <= $last} {incr k} { lappend pool($net) MU$k }
 }
@@ -141,7 +130,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# square contact centred on a point
+# Square contact centred on a point
 proc cut {layer x y {size 0.3}} {
     set half [expr {$size / 2.0}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -152,7 +141,7 @@ proc width_of {net} {
     return [expr {$net in {VDDA VSSA} ? $supply_width : $track_width}]
 }
 
-# centre of a label in a placed instance
+# Centre of a label in a placed instance
 proc spot {inst label} {
     box 0 0 0 0
     findlabel $inst/$label
@@ -190,7 +179,7 @@ proc reach {net x y way {layer metal2}} {
 proc fet {type spec x y} {
     lassign $spec inst drain gate source w l fingers
     set box [generate $type $inst $x $y w $w l $l nf $fingers topc 1 botc 0]
-    # a single finger has its labels without numbers
+    # A single finger's labels carry no numbers.
     set tag [expr {$fingers == 1 ? {D S G G} : [list D0 S1 G0 G[expr {$fingers - 1}]]}]
     lassign [spot $inst [lindex $tag 0]] x0 yc
     set pitch [expr {[lindex [spot $inst [lindex $tag 1]] 0] - $x0}]
@@ -200,7 +189,7 @@ proc fet {type spec x y} {
     lassign [spot $inst [lindex $tag 2]] gx gy
     set last [lindex [spot $inst [lindex $tag 3]] 0]
     rect metal1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$last + 0.1}] [expr {$gy + 0.1}]
-    # every gate pad's Metal2 is too small alone (M2.d)
+    # Each gate pad's own Metal2 is under the minimum area (M2.d), so every pad gets a stub.
     for {set k 0} {$k < $fingers} {incr k} {
         set pad [expr {$gx + $k * $pitch}]
         rect metal2 [expr {$pad - 0.15}] $gy [expr {$pad + 0.15}] [expr {$gy + 0.5}]
@@ -318,6 +307,8 @@ proc row {kind groups x y} {
 }
 
 # CHANNELS
+# Drains, sources and ring taps go down on Metal2 into the channel under their row, gates and
+# resistor heads up into the channel over it. A channel holds one Metal3 track a net.
 
 proc channel_height {nets} {
     global track_space channel_margin
@@ -423,8 +414,7 @@ stack r [list [list VSSA $filter_resistors]]
 stack c [list [list {} $capacitors]]
 
 # RISERS
-# One Metal4 riser a net that meets several channels or is a port, each track run out to it.
-# The band grows leftwards from the rows.
+# A net that meets several channels, or is a port, gets a Metal4 riser left of the rows
 set riser [expr {$x0 - 2.0}]
 foreach net [lsort [array names tracks]] {
     if {[llength $tracks($net)] < 2 && $net ni $ports} continue
@@ -459,6 +449,7 @@ foreach net [array names tracks] {
 # OUTPUT
 select top cell
 puts "AREA [box values]"
+set out build/layout/preamp_magic.gds
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
