@@ -66,9 +66,18 @@ set sink_resistors {
 # Input loop device, gate replica, filters, clamp, gate switches and the bias sink
 set bias_pmos {
     {X {{M2 Y VB2F X 10 0.4 30}}}
-    {VR {{MR2 VB2 VB2 VR 10 0.4 4}}}
+    {VR {{MR2 VB2 VB2 VR 10 0.4 8}}}
     {VDDA {
+        {MRP VR VR VDDA 5 1 32}
         {MCLAMP IN BIAS_EN_H VDDA 2 0.4 1}
+        {MSLB VB2 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLY Y BIAS_EN_H VDDA 1 0.4 1}
+        {MSLCU CU BIAS_EN_H VDDA 1 0.4 1}
+        {MSLC3 C3 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLC2 C2 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLC1 C1 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLC0 C0 BIAS_EN_H VDDA 1 0.4 1}
+        {MENP ENB BIAS_EN_H VDDA 1 0.4 1}
         {MBYP2 VB2 FILT_H VB2F 4 0.4 1}
         {MBYP3 VBC FILT_H VBCF 4 0.4 1}
         {MINVP FILTB FILT_H VDDA 1 0.4 1}
@@ -84,6 +93,8 @@ set bias_nmos {
     {MB IB IB SB 8 4 2}
     {MBYP IB FILTB VBN 2 0.45 1}
     {MINVN FILTB FILT_H VSSA 0.5 0.45 1}
+    {MENN ENB BIAS_EN_H VSSA 0.5 0.45 1}
+    {MSLD D1 ENB VSSA 1 0.45 1}
     {MSW0 GC0 G_H0 VBCF 2 0.45 1}
     {MSW1 GC1 G_H1 VBCF 2 0.45 1}
     {MSW2 GC2 G_H2 VBCF 2 0.45 1}
@@ -94,8 +105,7 @@ set bias_resistors {
     {RSY SY VSSA 4 36 1}
     {RB SB VSSA 2 67 2}
     {RRS SR VSSA 2 67 2}
-    {RRC VB2 VBC 2 56 2}
-    {RR VDDA VR 2 145 4}
+    {RRC VB2 VBC 2 85 2}
 }
 set filter_resistors {
     {RF IB VBN 0.5 385 10}
