@@ -15,7 +15,7 @@ LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
 .PHONY: all cells loops typical test check signoff clean powerup overstress headroom layout preamp-signoff
 
-all: cells loops logic
+all: cells loops logic layout
 
 include rtl/logic.mk
 
