@@ -7,6 +7,8 @@ module sequencer #(
   input  logic bias_ok,
   input  logic disc,
   input  logic hold,
+  input  logic [3:0] gain,
+  output logic [3:0] gain_held,
   output logic bias_en,
   output logic filt,
   output logic arm,
@@ -82,5 +84,16 @@ module sequencer #(
   );
 
   assign trig = disc & armed;
+
+  // GAIN CODE LATCH
+  // The code reaches the level shifters only while ready is low, so a change
+  // while awake waits for the next wake instead of stepping the mirror array.
+  for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : gain_latch
+    sg13g2_dlhq_1 latch (
+      .D   (gain[bit_index]),
+      .GATE(~ready),
+      .Q   (gain_held[bit_index])
+    );
+  end
 
 endmodule

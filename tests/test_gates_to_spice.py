@@ -151,5 +151,6 @@ def test_kit_pin_order():
     cells = gates_to_spice.read_cell_pins(gates_to_spice.DEFAULT_CELL_SPICE)
     assert cells["sg13g2_lgcp_1"] == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
     assert cells["sg13g2_dlhrq_1"] == ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"]
+    assert cells["sg13g2_dlhq_1"] == ["Q", "D", "GATE", "VDD", "VSS"]
     outputs = gates_to_spice.read_cell_outputs(gates_to_spice.DEFAULT_CELL_VERILOG)
     assert outputs["sg13g2_dfrbp_1"] == {"Q", "Q_N"}
