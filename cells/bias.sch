@@ -136,7 +136,7 @@ T {track-and-hold, 10 uA} -40 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 1280 0 0 {name=MOK w=2u l=2u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 440 1310 0 1 {name=l81 sig_type=std_logic lab=OKN}
 C {lab_pin.sym} 400 1280 0 0 {name=l82 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 440 1250 0 1 {name=l83 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 1250 0 1 {name=l83 sig_type=std_logic lab=OKP}
 C {lab_pin.sym} 440 1280 0 1 {name=l84 sig_type=std_logic lab=VDDA}
 T {BIAS_OK sense, 5 uA} 380 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1280 0 0 {name=MOKL w=0.5u l=40u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
@@ -237,3 +237,130 @@ C {sg13g2_pr/cap_cpara.sym} 420 2560 0 0 {name=CPG C=50f model=cparasitic spicep
 C {lab_pin.sym} 420 2530 3 0 {name=l147 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 420 2590 1 0 {name=l148 sig_type=std_logic lab=VDDA}
 T {mirror gate line} 380 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 2560 0 0 {name=MOKV w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 2530 0 1 {name=l149 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 820 2560 0 0 {name=l150 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 860 2590 0 1 {name=l151 sig_type=std_logic lab=OKP}
+C {lab_pin.sym} 860 2560 0 1 {name=l152 sig_type=std_logic lab=VDDA}
+T {BIAS_OK sense passes only while VDDA is above the trip} 800 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2560 0 0 {name=MDVS w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 2530 0 1 {name=l153 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1240 2560 0 0 {name=l154 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 2590 0 1 {name=l155 sig_type=std_logic lab=DVT}
+C {lab_pin.sym} 1280 2560 0 1 {name=l156 sig_type=std_logic lab=VDDA}
+T {monitor divider off in sleep, about 1 kohm against 590 kohm} 1220 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2560 0 0 {name=RDH w=0.5u l=30u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 1680 2530 3 0 {name=l157 sig_type=std_logic lab=DVT}
+C {lab_pin.sym} 1680 2590 1 0 {name=l158 sig_type=std_logic lab=DVH}
+T {hysteresis segment, 15.6 kohm, about 50 mV of VDDA} 1640 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2880 0 0 {name=MHY w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 2850 0 1 {name=l159 sig_type=std_logic lab=DVT}
+C {lab_pin.sym} -20 2880 0 0 {name=l160 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 20 2910 0 1 {name=l161 sig_type=std_logic lab=DVH}
+C {lab_pin.sym} 20 2880 0 1 {name=l162 sig_type=std_logic lab=VDDA}
+T {shorts RDH once VDDA is good} -40 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 2880 0 0 {name=RDT1 w=0.5u l=315u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 420 2850 3 0 {name=l163 sig_type=std_logic lab=DVH}
+C {lab_pin.sym} 420 2910 1 0 {name=l164 sig_type=std_logic lab=DVM}
+T {upper divider, trip rising at VREF * 1140 / 480 = 2.85 V} 380 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 2880 0 0 {name=RDT2 w=0.5u l=315u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 840 2850 3 0 {name=l165 sig_type=std_logic lab=DVM}
+C {lab_pin.sym} 840 2910 1 0 {name=l166 sig_type=std_logic lab=VTAP}
+C {sg13g2_pr/rppd.sym} 1260 2880 0 0 {name=RDB1 w=0.5u l=240u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 1260 2850 3 0 {name=l167 sig_type=std_logic lab=VTAP}
+C {lab_pin.sym} 1260 2910 1 0 {name=l168 sig_type=std_logic lab=DVB}
+T {lower divider, same width and unit as the upper one for ratio matching} 1220 2940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1680 2880 0 0 {name=RDB2 w=0.5u l=240u body=VSSA b=0 model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 1680 2850 3 0 {name=l169 sig_type=std_logic lab=DVB}
+C {lab_pin.sym} 1680 2910 1 0 {name=l170 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3200 0 0 {name=MCA w=8u l=2u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3170 0 1 {name=l171 sig_type=std_logic lab=CDA}
+C {lab_pin.sym} -20 3200 0 0 {name=l172 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 3230 0 1 {name=l173 sig_type=std_logic lab=CTL}
+C {lab_pin.sym} 20 3200 0 1 {name=l174 sig_type=std_logic lab=VSSA}
+T {monitor comparator pair, large area for a few mV of offset} -40 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3200 0 0 {name=MCB w=8u l=2u ng=2 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 3170 0 1 {name=l175 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 400 3200 0 0 {name=l176 sig_type=std_logic lab=VTAP}
+C {lab_pin.sym} 440 3230 0 1 {name=l177 sig_type=std_logic lab=CTL}
+C {lab_pin.sym} 440 3200 0 1 {name=l178 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3200 0 0 {name=MCLA w=2u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 3170 0 1 {name=l179 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 820 3200 0 0 {name=l180 sig_type=std_logic lab=CDA}
+C {lab_pin.sym} 860 3230 0 1 {name=l181 sig_type=std_logic lab=CDA}
+C {lab_pin.sym} 860 3200 0 1 {name=l182 sig_type=std_logic lab=VDDA}
+T {comparator load, long so its mismatch counts little} 800 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 3200 0 0 {name=MCLB w=2u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 3170 0 1 {name=l183 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1240 3200 0 0 {name=l184 sig_type=std_logic lab=CDA}
+C {lab_pin.sym} 1280 3230 0 1 {name=l185 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 1280 3200 0 1 {name=l186 sig_type=std_logic lab=VDDA}
+T {CMP high while VDDA is low} 1220 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3200 0 0 {name=MCEN w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 3170 0 1 {name=l187 sig_type=std_logic lab=CTL}
+C {lab_pin.sym} 1660 3200 0 0 {name=l188 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1700 3230 0 1 {name=l189 sig_type=std_logic lab=CTS}
+C {lab_pin.sym} 1700 3200 0 1 {name=l190 sig_type=std_logic lab=VSSA}
+T {comparator tail off in sleep} 1640 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3520 0 0 {name=MCT w=0.5u l=10u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3490 0 1 {name=l191 sig_type=std_logic lab=CTS}
+C {lab_pin.sym} -20 3520 0 0 {name=l192 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 20 3550 0 1 {name=l193 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 3520 0 1 {name=l194 sig_type=std_logic lab=VSSA}
+T {comparator tail from VREF, 0.6 to 0.9 uA, valid before I_REF flows} -40 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3520 0 0 {name=MCDU w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 3490 0 1 {name=l195 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 400 3520 0 0 {name=l196 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 440 3550 0 1 {name=l197 sig_type=std_logic lab=CDA}
+C {lab_pin.sym} 440 3520 0 1 {name=l198 sig_type=std_logic lab=VDDA}
+T {holds the comparator load off in sleep} 380 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3520 0 0 {name=MCMD w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 3490 0 1 {name=l199 sig_type=std_logic lab=CMP}
+C {lab_pin.sym} 820 3520 0 0 {name=l200 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 860 3550 0 1 {name=l201 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 3520 0 1 {name=l202 sig_type=std_logic lab=VSSA}
+T {CMP low in sleep, so MOKV keeps OKP at VDDA} 800 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3520 0 0 {name=MCZ w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 3490 0 1 {name=l203 sig_type=std_logic lab=CTL}
+C {lab_pin.sym} 1240 3520 0 0 {name=l204 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 3550 0 1 {name=l205 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1280 3520 0 1 {name=l206 sig_type=std_logic lab=VSSA}
+T {ties the comparator tail to VREF in sleep, pair off with no current} 1220 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3520 0 0 {name=MTZ w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 3490 0 1 {name=l207 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1660 3520 0 0 {name=l208 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1700 3550 0 1 {name=l209 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1700 3520 0 1 {name=l210 sig_type=std_logic lab=VSSA}
+T {ties the OTA tail to VREF in sleep, pair off with no current} 1640 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3840 0 0 {name=MOAU w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 3810 0 1 {name=l211 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} -20 3840 0 0 {name=l212 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 20 3870 0 1 {name=l213 sig_type=std_logic lab=OA}
+C {lab_pin.sym} 20 3840 0 1 {name=l214 sig_type=std_logic lab=VDDA}
+T {holds the OTA load at VDDA in sleep} -40 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 3840 0 0 {name=MZP w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 3810 0 1 {name=l215 sig_type=std_logic lab=IBP}
+C {lab_pin.sym} 400 3840 0 0 {name=l216 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 440 3870 0 1 {name=l217 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 440 3840 0 1 {name=l218 sig_type=std_logic lab=VSSA}
+T {bias outputs to VSSA in sleep, minimum size since they carry no current, on the unfiltered side of every consumer} 380 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 3840 0 0 {name=MZF w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 3810 0 1 {name=l219 sig_type=std_logic lab=IBF}
+C {lab_pin.sym} 820 3840 0 0 {name=l220 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 860 3870 0 1 {name=l221 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 860 3840 0 1 {name=l222 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3840 0 0 {name=MZS w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 3810 0 1 {name=l223 sig_type=std_logic lab=IBS}
+C {lab_pin.sym} 1240 3840 0 0 {name=l224 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1280 3870 0 1 {name=l225 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1280 3840 0 1 {name=l226 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3840 0 0 {name=MZD w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 1700 3810 0 1 {name=l227 sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 1660 3840 0 0 {name=l228 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1700 3870 0 1 {name=l229 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 1700 3840 0 1 {name=l230 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4160 0 0 {name=MZT w=0.5u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 4130 0 1 {name=l231 sig_type=std_logic lab=IBT}
+C {lab_pin.sym} -20 4160 0 0 {name=l232 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 4190 0 1 {name=l233 sig_type=std_logic lab=VSSA}
+C {lab_pin.sym} 20 4160 0 1 {name=l234 sig_type=std_logic lab=VSSA}
