@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean powerup overstress headroom
+.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange
 
 all: cells loops logic
 
@@ -73,3 +73,6 @@ overstress: all
 
 headroom: all
 	signoff sim benches/records.toml headroom --corner slow_cold
+
+codechange: all
+	signoff sim benches/records.toml codechange --corner tt

@@ -20,11 +20,11 @@ XRIG IN PDS CLKS LOW LOW LOW LOW LOW TRIG READY OUTQ VDDA VDDD rig
 .control
 save v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.bias_en_h) v(xrig.xch.bias_ok) v(xrig.xch.arm_h) v(xrig.xch.track_h)
 tran 1n 10u 0 2n
-wrdata powerup_analog_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h)
+wrdata powerup_analog_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok)
 alterparam t_analog = 4u
 alterparam t_logic = 0.2u
 reset
 tran 1n 10u 0 2n
-wrdata powerup_logic_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h)
+wrdata powerup_logic_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok)
 .endc
 .end

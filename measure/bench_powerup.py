@@ -6,7 +6,7 @@ import numpy as np
 from measure import events, scenario
 from measure.wave import emit, load
 
-NAMES = ["vdda", "vddd", "trig", "ready", "arm_h", "track_h"]
+NAMES = ["vdda", "vddd", "trig", "ready", "arm_h", "track_h", "bias_ok"]
 SUPPLY_UP = 0.95
 
 
@@ -20,12 +20,15 @@ def evaluate(data):
     # A control on the 3.3 V side that is high before both supplies are up is unsafe
     early_controls = sum(int(np.any(data[k][1][t < both_up] > vdda[t < both_up] / 2 + 0.1))
                          for k in ("arm_h", "track_h"))
+    bias_ok_rises = events.crossings(t, data["bias_ok"][1], logic, "rise")
     return {
         "ready_rises": ready_rises.size,
         "early_ready": early_ready,
         "early_controls": early_controls,
         "triggers": events.pulses(t, data["trig"][1], logic, 0, t[-1]),
         "ready_after_supplies_us": (ready_rises[-1] - both_up) * 1e6 if ready_rises.size else float("nan"),
+        "vdda_at_bias_ok": float(np.interp(bias_ok_rises[0], t, vdda)) if bias_ok_rises.size else float("nan"),
+        "vdda_at_ready": float(np.interp(ready_rises[0], t, vdda)) if ready_rises.size else float("nan"),
     }
 
 

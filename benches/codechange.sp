@@ -1,0 +1,44 @@
+Gain code changed from 0 to 15 while awake and holding, then a sleep and a second wake
+.include $ROOT/benches/testbed.spice
+.include $ROOT/netlist/frontend.spice
+.include $ROOT/netlist/channel.spice
+.include $ROOT/build/logic/sequencer.spice
+
+* Each 160 fC pulse follows a hold without charge by 0.6 us, for its pedestal. The code changes
+* midway through the long hold of the first pulse, and the third pulse sits as far after the
+* second release as the first one after the first release, so both meet the same baseline drift.
+* The run ends 0.9 us after the third pulse.
+.param t_wake=0.3u t_change=4.6u t_sleep=7.0u t_wake2=7.6u
+.param t_first=4.0u t_second=6.2u t_third={t_wake2+t_first-t_wake}
+
+VDDA VDDA 0 {vdd}
+VDDD VDDD 0 {vddd}
+VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0 {t_sleep} 0 {t_sleep+1n} {vddd}
++ {t_wake2} {vddd} {t_wake2+1n} 0)
+VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+VHOLD HOLDS 0 pwl(0 0
++ {t_first-0.6u} 0 {t_first-0.6u+1n} {vddd} {t_first-0.2u} {vddd} {t_first-0.2u+1n} 0
++ {t_first+hold_delay} 0 {t_first+hold_delay+1n} {vddd} {t_first+hold_delay+1.2u} {vddd}
++ {t_first+hold_delay+1.2u+1n} 0
++ {t_second-0.6u} 0 {t_second-0.6u+1n} {vddd} {t_second-0.2u} {vddd} {t_second-0.2u+1n} 0
++ {t_second+hold_delay} 0 {t_second+hold_delay+1n} {vddd} {t_second+hold_delay+400n} {vddd}
++ {t_second+hold_delay+401n} 0
++ {t_third-0.6u} 0 {t_third-0.6u+1n} {vddd} {t_third-0.2u} {vddd} {t_third-0.2u+1n} 0
++ {t_third+hold_delay} 0 {t_third+hold_delay+1n} {vddd} {t_third+hold_delay+400n} {vddd}
++ {t_third+hold_delay+401n} 0)
+VG GS 0 pwl(0 0 {t_change} 0 {t_change+1n} {vddd})
+
+CDET IN 0 20p
+XQA IN anode q=160f t0={t_first}
+XQB IN anode q=160f t0={t_second}
+XQC IN anode q=160f t0={t_third}
+
+XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
+
+.options method=gear reltol=1e-4
+.control
+save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.g3) v(xrig.xch.g_h3) v(xrig.xch.xfe.fast) v(xqa.mon) v(xqb.mon) v(xqc.mon)
+tran 0.2n 12.2u 0 0.5n
+wrdata codechange.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.g3) v(xrig.xch.g_h3) v(xrig.xch.xfe.fast) v(xqa.mon) v(xqb.mon) v(xqc.mon)
+.endc
+.end
