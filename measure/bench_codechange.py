@@ -8,7 +8,7 @@ from measure.wave import MeasureError, emit, load
 
 NAMES = ["pd", "trig", "ready", "outq", "hold", "g3", "g_h3", "fast", "q_first", "q_second", "q_third"]
 TRIG_WINDOW = (-10e-9, 300e-9)
-FAST_WINDOW = 1e-6          # FAST is watched this long after the code change
+FAST_WINDOW = 50e-9         # FAST is compared this long either side of the code change
 HOLD_END_MARGIN = 20e-9     # last held reading this long before the hold ends
 GAIN_TOP = 1 + 15 / 8
 
@@ -55,9 +55,10 @@ def evaluate(data):
         raise MeasureError("the code change does not fall within the settled hold of the first pulse")
     held_before = events.value_at(t, outq, pulse_holds[0] + scenario.HOLD_SETTLE)
     held_after = events.value_at(t, outq, first_end - HOLD_END_MARGIN)
-    fast_before = events.mean_between(t, fast, change - 200e-9, change)
-    window = (t >= change) & (t <= change + FAST_WINDOW)
-    fast_step = float(np.max(np.abs(fast[window] - fast_before)))
+
+    # FAST still drifts after the wake, so the step is the change of its rise across the code change
+    fast_at = [events.value_at(t, fast, change + k * FAST_WINDOW) for k in (-1, 0, 1)]
+    fast_step = (fast_at[2] - fast_at[1]) - (fast_at[1] - fast_at[0])
 
     empty = [edge for edge in hold_edges if not any(abs(edge - h) < 1e-9 for h in pulse_holds)]
     amplitudes = [scenario.held_amplitude(t, outq, charge, edge) - pedestal_before(t, outq, empty, charge)
