@@ -1,4 +1,4 @@
-Held charge gain over the 16 gain codes, 0.8 pC each, a fresh transient of the front end per code
+Held charge gain over the 16 gain codes, 0.8 pC each, a fresh transient of the awake front end per code
 .include $ROOT/benches/testbed.spice
 .include $ROOT/netlist/frontend.spice
 
@@ -18,11 +18,8 @@ XQ IN anode q=0.8p t0={t_q}
 XFE IN GS0 GS1 GS2 GS3 HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
-* With mismatch some operating points are found only with a 1 Gohm shunt at every node. This
-* deck measures no supply current, and the shunt droops a held 1 V by 0.5 mV/us.
-.options rshunt=1e9
 .control
-save v(outq) v(tracks) v(xq.mon)
+save v(outq) v(tracks) v(xq.mon) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.xsf.ndc) v(xfe.xfe.xss.ndc)
 let code = 0
 while code < 16
   let bit0 = code % 2
@@ -34,8 +31,16 @@ while code < 16
   alterparam b2 = $&bit2
   alterparam b3 = $&bit3
   reset
-  tran 0.2n 0.6u 0 0.5n
+  tran 0.2n 0.6u 0 1n
   wrdata gaincode_{$&code}.txt v(tracks) v(outq) v(xq.mon)
+
+  * RC cells against their returns in the operating point, at the two end codes
+  if code = 0 or code = 15
+    let if_ndc = 1000 * (v(xfe.xfe.if)[0] - v(xfe.xfe.xsf.ndc)[0])
+    let is_ndc = 1000 * (v(xfe.xfe.is)[0] - v(xfe.xfe.xss.ndc)[0])
+    echo "if_ndc_code{$&code}_mv = $&if_ndc"
+    echo "is_ndc_code{$&code}_mv = $&is_ndc"
+  end
   let code = code + 1
 end
 .endc

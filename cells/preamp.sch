@@ -523,3 +523,9 @@ C {lab_pin.sym} -20 7040 0 0 {name=l354 sig_type=std_logic lab=BIAS_EN_H}
 C {lab_pin.sym} 20 7010 0 1 {name=l355 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 7040 0 1 {name=l356 sig_type=std_logic lab=VDDA}
 T {replica line to VDDA in sleep, turns M2 and the cascodes off} -40 7100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 7680 0 0 {name=MSLR w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 7710 0 1 {name=l357 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -20 7680 0 0 {name=l358 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 20 7650 0 1 {name=l359 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 7680 0 1 {name=l360 sig_type=std_logic lab=VDDA}
+T {replica node to VDDA in sleep, between two diodes without current} -40 7740 0 0 0.2 0.2 {}

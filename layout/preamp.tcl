@@ -71,6 +71,7 @@ set bias_pmos {
         {MRP VR VR VDDA 5 1 32}
         {MCLAMP IN BIAS_EN_H VDDA 2 0.4 1}
         {MSLB VB2 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLR VR BIAS_EN_H VDDA 1 0.4 1}
         {MSLY Y BIAS_EN_H VDDA 1 0.4 1}
         {MSLCU CU BIAS_EN_H VDDA 1 0.4 1}
         {MSLC3 C3 BIAS_EN_H VDDA 1 0.4 1}
