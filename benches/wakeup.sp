@@ -16,10 +16,11 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VPD PDS 0 pwl(0 {vddd} {t_wake+early*(t_wake_early-t_wake)} {vddd} {t_wake+early*(t_wake_early-t_wake)+1n} 0)
 VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
-VHOLD HOLDS 0 pwl(0 0
-+ {t_hold_asleep} 0 {t_hold_asleep+1n} {early*vddd} {t_hold_asleep+200n} {early*vddd} {t_hold_asleep+201n} 0
+* The two wakes have their own hold strobes, in series, and only one of them is ever active
+VHOLD HOLDS HOLDE pwl(0 0
 + {t_after+hold_delay} 0 {t_after+hold_delay+1n} {measured*vddd} {t_after+hold_delay+400n} {measured*vddd} {t_after+hold_delay+401n} 0
 + {t_settled+hold_delay} 0 {t_settled+hold_delay+1n} {measured*vddd} {t_settled+hold_delay+400n} {measured*vddd} {t_settled+hold_delay+401n} 0)
+VHOLDE HOLDE 0 pwl(0 0 {t_hold_asleep} 0 {t_hold_asleep+1n} {early*vddd} {t_hold_asleep+200n} {early*vddd} {t_hold_asleep+201n} 0)
 VG GS 0 0
 
 * MEASURED WAKE
