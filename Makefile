@@ -73,6 +73,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff: all
+	signoff run signoff/preamp.toml
 	signoff run signoff/channel.toml
 
 clean:
@@ -83,9 +84,12 @@ empty :=
 space := $(empty) $(empty)
 
 # Tests of the measurement and build code, then the whole sign-off; the open items last.
+# Both configurations run even when the first fails, so CI shows every verdict.
 check: build/.setup all
 	python3 -m pytest -q tests
-	@status=0; signoff run signoff/channel.toml || status=$$?; \
+	@status=0; \
+	signoff run signoff/preamp.toml || status=$$?; \
+	signoff run signoff/channel.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # RECORDED RUNS
