@@ -27,8 +27,8 @@ noise v(xfe.xfe.fast) IAC dec 20 1k 1G
 setplot noise1
 wrdata trigger_noise.txt onoise_spectrum
 setplot const
-save v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon)
+save v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
 tran 0.2n 1.3u 0 0.5n
-wrdata trigger.txt v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon)
+wrdata trigger.txt v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
 .endc
 .end

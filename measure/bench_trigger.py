@@ -12,7 +12,9 @@ BASELINE_SPAN = 200e-9
 def evaluate(data, sigma, operating_point):
     t, disc = data["disc"]
     fast, vth = data["fast"][1], data["vth"][1]
-    level = scenario.logic_level(t, disc)
+
+    # the logic supply sets the level, so a discriminator that never fires still counts zero
+    level = scenario.logic_level(t, data["vddd"][1])
     t50 = scenario.pulse_time(t, data["q50"][1])
     t15 = scenario.pulse_time(t, data["q15"][1])
     first = min(t50, t15)
@@ -52,7 +54,7 @@ def main():
     folder = scenario.run_dir()
     frequency, density = load(os.path.join(folder, "trigger_noise.txt"), ["onoise"])["onoise"]
     sigma = noise.rms(frequency, density)
-    data = load(os.path.join(folder, "trigger.txt"), ["disc", "fast", "vth", "q50", "q15"])
+    data = load(os.path.join(folder, "trigger.txt"), ["disc", "fast", "vth", "q50", "q15", "vddd"])
     for name, value in evaluate(data, sigma, operating_point(os.path.join(folder, "run.log"))).items():
         emit(name, value)
 

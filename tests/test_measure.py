@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import events, fits, loop, noise, scenario
-from measure import bench_channel, bench_stability
+from measure import bench_channel, bench_stability, bench_trigger, bench_wakeup
 from measure.wave import MeasureError, emit, load, load_complex
 
 
@@ -221,3 +221,81 @@ def test_stability_reads_every_loop(tmp_path, monkeypatch, capsys):
     bench_stability.main()
     out = capsys.readouterr().out
     assert out.count("_pm_deg = ") == 4
+
+
+# TRIGGER
+
+def trigger_data(fire_50=True, fire_15=False, baseline=1.19, drift=0.0):
+    t = np.arange(0, 1.3e-6, 1e-9)
+    t50, t15 = 0.4e-6, 0.9e-6
+    windows = []
+    if fire_50:
+        windows.append((t50 + 20e-9, t50 + 60e-9))
+    if fire_15:
+        windows.append((t15 + 20e-9, t15 + 60e-9))
+    _, disc = square(windows, stop=1.3e-6)
+    fast = baseline + drift * t / 1.3e-6
+    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    return {"disc": (t, disc), "fast": (t, fast), "vth": (t, np.full_like(t, 1.29)),
+            "q50": (t, monitor(t50)), "q15": (t, monitor(t15)), "vddd": (t, np.full_like(t, 1.2))}
+
+
+def test_trigger_counts_and_threshold_over_noise():
+    figures = bench_trigger.evaluate(trigger_data(), 0.004, {"baseline_v": 1.19})
+    assert figures["fires_50fc"] == 1
+    assert figures["fires_15fc"] == 0
+    assert figures["threshold_sigma"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_trigger_silent_discriminator_counts_zero():
+    figures = bench_trigger.evaluate(trigger_data(fire_50=False), 0.004, {"baseline_v": 1.19})
+    assert figures["fires_50fc"] == 0
+
+
+def test_trigger_refuses_a_baseline_that_left_its_operating_point():
+    with pytest.raises(MeasureError, match="operating point"):
+        bench_trigger.evaluate(trigger_data(drift=0.02), 0.004, {"baseline_v": 1.19})
+
+
+def test_trigger_operating_point_needs_both_levels(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("baseline_v = 1.19\n")
+    with pytest.raises(MeasureError, match="threshold_v"):
+        bench_trigger.operating_point(str(path))
+
+
+# WAKE-UP
+
+def wakeup_data(lead=100e-9, after_mv=30.0, settled_mv=30.0):
+    t = np.arange(0, 5.8e-6, 1e-9)
+    release, ready_at = 0.2e-6, 1.25e-6
+    after, settled = ready_at + lead, 5.2e-6
+    pd = np.where(t < release, 1.2, 0.0)
+    ready = np.where(t >= ready_at, 1.2, 0.0)
+    _, hold = square([(after + 100e-9, after + 500e-9), (settled + 100e-9, settled + 500e-9)], stop=5.8e-6)
+    outq = np.full_like(t, 1.6)
+    outq[(t > after + 50e-9) & (t < after + 500e-9)] += after_mv * 1e-3
+    outq[(t > settled + 50e-9) & (t < settled + 500e-9)] += settled_mv * 1e-3
+    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    return {"pd": (t, pd), "trig": (t, np.zeros_like(t)), "ready": (t, ready), "outq": (t, outq),
+            "hold": (t, hold), "track_h": (t, np.where(t >= ready_at, 3.3, 0.0)),
+            "q_after": (t, monitor(after)), "q_settled": (t, monitor(settled))}
+
+
+def test_wakeup_time_runs_from_release_to_hold():
+    figures = bench_wakeup.evaluate(wakeup_data())
+    assert figures["wake_us"] == pytest.approx(1.25, abs=0.01)
+    assert figures["ready_us"] == pytest.approx(1.05, abs=0.01)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_wakeup_error_in_either_direction():
+    assert bench_wakeup.evaluate(wakeup_data(after_mv=33.0))["error_pct"] == pytest.approx(10.0, rel=1e-2)
+    assert bench_wakeup.evaluate(wakeup_data(after_mv=27.0))["error_pct"] == pytest.approx(10.0, rel=1e-2)
+
+
+def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
+    with pytest.raises(MeasureError, match="clock period"):
+        bench_wakeup.evaluate(wakeup_data(lead=300e-9))
+    with pytest.raises(MeasureError, match="clock period"):
+        bench_wakeup.evaluate(wakeup_data(lead=-50e-9))
