@@ -26,7 +26,7 @@ XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
-tran 0.2n 5.6u 0 0.5n
+tran 0.2n 5.6u 0 0.4n
 wrdata channel.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
 .endc
 .end

@@ -38,7 +38,7 @@ XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.g3) v(xrig.xch.g_h3) v(xrig.xch.xfe.fast) v(xqa.mon) v(xqb.mon) v(xqc.mon)
-tran 0.2n 12.2u 0 0.5n
+tran 0.2n 12.2u 0 0.4n
 wrdata codechange.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.g3) v(xrig.xch.g_h3) v(xrig.xch.xfe.fast) v(xqa.mon) v(xqb.mon) v(xqc.mon)
 .endc
 .end

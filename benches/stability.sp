@@ -38,7 +38,7 @@ XDIS FAST VTH EN_H IBD DISC_H VDDA 0 discri
 XSS IS IBS VHALF FILT_H SLOW VDDA 0 SA SB shaper_slow_loop
 VPS SB SA dc 0 ac 0
 IPS 0 SB dc 0 ac 0
-XTH SLOW TRACK_H ARM_H VHALF IBT OUTQ VDDA 0 trackhold
+XTH SLOW TRACK_H ARM_H VHALF IBT EN_H OUTQ VDDA 0 trackhold
 COUT OUTQ 0 5p
 
 .control

@@ -47,13 +47,13 @@ XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.xch.track_h) v(xqa.mon) v(xqs.mon) v(xqe.mon) v(in)
-tran 0.2n 5.8u 0 0.5n
+tran 0.2n 5.8u 0 0.4n
 wrdata wakeup.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.xch.track_h) v(xqa.mon) v(xqs.mon)
 
 alterparam measured=0
 alterparam early=1
 reset
-tran 0.2n 2.3u 0 0.5n
+tran 0.2n 2.3u 0 0.4n
 wrdata wakeup_early.txt v(xrig.pd) v(trig) v(ready) v(xrig.xch.track_h) v(xqe.mon)
 meas tran in_min_sleep min v(in) from=0 to=0.8u
 .endc

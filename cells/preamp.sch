@@ -529,3 +529,27 @@ C {lab_pin.sym} -20 7680 0 0 {name=l358 sig_type=std_logic lab=BIAS_EN_H}
 C {lab_pin.sym} 20 7650 0 1 {name=l359 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 7680 0 1 {name=l360 sig_type=std_logic lab=VDDA}
 T {replica node to VDDA in sleep, between two diodes without current} -40 7740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 8320 0 0 {name=MSLG0 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 8350 0 1 {name=l361 sig_type=std_logic lab=GC0}
+C {lab_pin.sym} -20 8320 0 0 {name=l362 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 20 8290 0 1 {name=l363 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 8320 0 1 {name=l364 sig_type=std_logic lab=VDDA}
+T {cascode gate to VDDA in sleep; the NMOS gain switch alone stops a threshold short of it} -40 8380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 8320 0 0 {name=MSLG1 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 440 8350 0 1 {name=l365 sig_type=std_logic lab=GC1}
+C {lab_pin.sym} 400 8320 0 0 {name=l366 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 440 8290 0 1 {name=l367 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 440 8320 0 1 {name=l368 sig_type=std_logic lab=VDDA}
+T {cascode gate to VDDA in sleep; the NMOS gain switch alone stops a threshold short of it} 380 8380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 8320 0 0 {name=MSLG2 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 860 8350 0 1 {name=l369 sig_type=std_logic lab=GC2}
+C {lab_pin.sym} 820 8320 0 0 {name=l370 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 860 8290 0 1 {name=l371 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 860 8320 0 1 {name=l372 sig_type=std_logic lab=VDDA}
+T {cascode gate to VDDA in sleep; the NMOS gain switch alone stops a threshold short of it} 800 8380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 8320 0 0 {name=MSLG3 w=1u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 8350 0 1 {name=l373 sig_type=std_logic lab=GC3}
+C {lab_pin.sym} 1240 8320 0 0 {name=l374 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1280 8290 0 1 {name=l375 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1280 8320 0 1 {name=l376 sig_type=std_logic lab=VDDA}
+T {cascode gate to VDDA in sleep; the NMOS gain switch alone stops a threshold short of it} 1220 8380 0 0 0.2 0.2 {}

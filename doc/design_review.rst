@@ -114,8 +114,8 @@ Second reading
      - serious
      - The bypass switches are closed in sleep, so every filter capacitor sits on its own line and
        the wake starts from one state whatever the sleep length. The wakeup bench starts from the
-       sleep operating point, which is that state. The RC-cell sources of the shapers take their
-       current as diodes until ARM_H, so no stored level is needed there either.
+       sleep operating point, which is that state. The RC-cell sources of the shapers are fixed
+       sources from filtered lines, whose filters are bypassed until FILT_H like the others.
      - ``wakeup_time``, ``wakeup_settled``
    * - 16
      - A trigger arm set on a clock edge loses a pulse that comes within a clock period of READY.
@@ -133,3 +133,101 @@ Second reading
      - minor
      - Added to the list of crossing runs.
      - crossing runs, not built yet and listed as open
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read again with operating points at every corner and over mismatch, and the
+revised plan by hand. Rows 19 to 31 are those findings; where the fix is not in the circuit yet, the
+row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - IF and IS sit where the difference of the RC-cell source and the preamplifier copy pushes
+       them through R1: IF 0.52 V under its return at tt and 0.15 to 0.77 V under it over 8
+       samples, drifting for about 1 us after FILT_H.
+     - serious
+     - Open. A DC servo on each RC-cell source was designed and held IF and IS within 30 mV of
+       their returns at every corner and sample, but the benches lost their operating point with it
+       (failure notes), so the shapers keep their fixed sources.
+     - IF - NDC and IS - NDC printed by the gaincode bench at codes 0 and 15 in every sample;
+       ``wakeup_settled`` (open)
+   * - 20
+     - An integrating servo alone cannot settle the RC cell within the wake.
+     - serious
+     - Open with row 19. The servo that was tried had a fast wake mode ending 0.15 us after FILT_H.
+     - ``wakeup_settled`` (open)
+   * - 21
+     - The operating point is set by a 10 Gohm shunt; about 40 nodes sit between off devices in
+       sleep, and awake points are lost in mismatch samples.
+     - serious
+     - Sleep switches on the mirror gate, the array drains, N1, the replica line and node, the
+       track-and-hold load and OUTQ, the discriminator's bias input, and every bias output. The
+       discriminator's clamp no longer feeds its tail, and the level shifters' latch devices are
+       2 um long, so the shifters follow their inputs. A 10 Gohm shunt still stays as a solver aid.
+     - trigger rows give a value in every sample at tt; ``operating_point`` in the open items
+   * - 22
+     - M2 in triode at fast_hot: VDDA - X was fixed at 0.81 V while M1's source-gate voltage fell
+       to 0.92 V; Zin 496 ohm.
+     - serious
+     - M2's gate comes from a replica of M1 at 1/7.5 of its current density and a replica of M2
+       at its own, so M2 keeps 0.105 to 0.131 V over its saturation voltage at rest and M1 keeps
+       0.094 V at the full-scale peak at fast_hot.
+     - ``input_impedance`` (192 ohm at fast_hot, 85 C, extracted), ``preamp_input_impedance``,
+       ``input_loop_phase_margin``
+   * - 23
+     - A replica that fixes M2's margin takes M1's at full scale at fast_hot.
+     - serious
+     - The output cascodes sit 0.45 V under VB2, so the copies keep 0.13 V at the peak at
+       fast_hot; M1's margin is shared with M2 as in row 22.
+     - ``slow_nonlinearity`` at every corner
+   * - 24
+     - A VDDA step reaches IN through the detector capacitance.
+     - serious
+     - M2's gate line is filtered toward VSSA (200 kohm, 2 pF) and bypassed during the wake.
+     - supply-step run, not made yet (open item ``supply_step``)
+   * - 25
+     - The trigger bench divided one die's baseline margin by another die's noise.
+     - serious
+     - One awake front end gives the operating point, the noise and both pulses.
+     - ``threshold_over_noise`` with 8 samples
+   * - 26
+     - The wake-up time was read from the bench's own pulse time.
+     - serious
+     - READY's time is measured, the pulse comes 0.1 us after READY and the measurement fails if
+       it is not within one clock period; the early pulse has a transient of its own.
+     - ``wakeup_time``, ``wakeup_settled``, ``quiet_before_ready``
+   * - 27
+     - The tail of the pulse just before READY added to the measured pulse.
+     - serious
+     - As row 26.
+     - ``wakeup_settled``
+   * - 28
+     - READY rose at 2.7 V of VDDA with VDDD first.
+     - serious
+     - A VDDA monitor in BIAS_OK, rising trip 2.837 to 2.853 V and 46 to 52 mV of hysteresis over
+       the corners and 8 samples.
+     - power-up run in both orders (README)
+   * - 29
+     - A gain-code change while awake steps N1 and fires or blinds the trigger.
+     - serious
+     - A latch in the sequencer passes G only while READY is low.
+     - code-change run (README)
+   * - 30
+     - Finding 15 described RC-cell sources that the circuit no longer has.
+     - minor
+     - Row 15 now describes the fixed sources.
+     - this table
+   * - 31
+     - The sleep clamp holds IN at VDDA, 0.8 V above its working level.
+     - minor
+     - Open (``sleep_clamp_level``).
+     - wakeup bench

@@ -72,6 +72,10 @@ set bias_pmos {
         {MCLAMP IN BIAS_EN_H VDDA 2 0.4 1}
         {MSLB VB2 BIAS_EN_H VDDA 1 0.4 1}
         {MSLR VR BIAS_EN_H VDDA 1 0.4 1}
+        {MSLG0 GC0 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLG1 GC1 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLG2 GC2 BIAS_EN_H VDDA 1 0.4 1}
+        {MSLG3 GC3 BIAS_EN_H VDDA 1 0.4 1}
         {MSLY Y BIAS_EN_H VDDA 1 0.4 1}
         {MSLCU CU BIAS_EN_H VDDA 1 0.4 1}
         {MSLC3 C3 BIAS_EN_H VDDA 1 0.4 1}

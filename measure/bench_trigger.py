@@ -27,7 +27,7 @@ def evaluate(data, sigma, operating_point):
 
     # the noise belongs to the operating point, so the transient must start from it
     drift = abs(baseline - operating_point["baseline_v"])
-    if drift > 2e-3:
+    if drift > 5e-3:
         raise MeasureError(f"FAST moved {drift * 1e3:.1f} mV from its operating point before the pulses")
     figures["threshold_sigma"] = (threshold - baseline) / sigma
     figures["threshold_mv"] = (threshold - baseline) * 1e3

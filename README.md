@@ -24,99 +24,92 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-| Row | Limit | Figure | Run and corner | Status |
-|---|---|---|---|---|
-| function_typical | 0 errors | 0 errors (READY 0.95 us after release, 2 triggers, ratio 9.94) | channel bench, `signoff run`, tt | met |
-| function_corners | 0 errors | 0 errors at every corner | channel bench, `signoff run`, every corner | met |
-| fast_enc | 2 fC | 1.13 fC at 27 C, 1.28 fC worst (fast_hot, 85 C) | enc bench, `signoff run`, every corner at -20, 27, 85 C | met |
-| input_impedance | 500 ohm | 252 ohm at 27 C, 496 ohm worst (fast_hot, 85 C) | zin bench, `signoff run`, every corner at -20, 27, 85 C | met |
-| power_active | 5 mW | 3.67 mW (code 15), 2.48 mW at code 0 | power bench, `signoff sim`, tt | met |
-| power_down_current | 2 uA | 1.03 uA at tt and 85 C, 1.39 uA worst (fast_hot, 85 C) | power bench, `signoff run`, every corner at 85 C | met |
-| wakeup_time | 2 us | 1.70 us at every corner (READY at 1.05 us) | wakeup bench, `signoff run`, every corner | met |
-| wakeup_settled | 5% | 20.8% at tt, 23.5% worst (fast_hot) | wakeup bench, `signoff run`, every corner | open |
-| quiet_before_ready | 0 events | 0 at every corner | wakeup bench, `signoff run`, every corner | met |
-| trigger_right_after_ready (own row) | 1 pulse | 1 at tt and fast_hot, 0 at slow_cold | wakeup bench, `signoff run`, every corner | open |
-| slow_nonlinearity | 2% FS | 0.63% FS at tt (208 mV/pC), 0.79% FS worst (fast_hot) | linearity bench, `signoff run`, every corner | met |
-| trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in every sample that ran at tt | trigger bench, `signoff run`, tt, 8 samples | open: some samples lose their operating point |
-| threshold_over_noise | 5 sigma | 13.0 sigma worst sample at tt (4.1 mV rms at FAST) | trigger bench, `signoff run`, tt, 8 samples | open |
-| gain_code_linearity | 2% | no value: operating points lost at some codes | gaincode bench, `signoff run`, tt, 8 samples | open |
-| phase margins (input, fast, slow, bias) | 45 deg | 65.1, 92.8, 64.5 and 83.1 deg at tt; worst 60.2 (input, slow_cold) and 59.8 (slow amplifier, fast_hot) | stability bench, `signoff run`, every corner | met |
-| model_agreement, logic rows | | not built yet | | open |
+Figures from the whole sign-off of a clean clone (`make check`, every corner, 8 mismatch samples
+where a row has samples), unless the row says otherwise. The preamplifier is simulated from its
+extracted layout (capacitance only) in every channel bench; every other block is simulated from its
+schematic with estimated wire loads.
 
-The typical-corner values asked for by the plan are ENC 1.13 fC, Zin 252 ohm at 10 MHz, 3.67 mW
-active and 1.7 us of wake-up. The stretch rows are printed by every run and gate nothing: ENC
-reaches 1.03 to 1.28 fC against the stretch 1 fC, and the wake-up 1.7 us against 1 us.
+RESULTS_TABLE
 
-Every figure above is from the schematic, since no block is drawn yet. `signoff run` is the whole
-sign-off of a clean clone that `make check` starts; `signoff sim` is the same bench at one corner
-(`signoff sim signoff/channel.toml BENCH --corner tt`). Rows marked open are listed, with their
-reasons, in `signoff/pending`. The whole sign-off of a clean clone ended SIGNOFF FAIL before its
-open items were listed; every item it failed is now in `signoff/pending`. The channel bench pairs each pulse with a hold
-without charge just ahead of it and subtracts that pedestal, as a readout would.
+The stretch rows are printed by every run and gate nothing. Rows marked open are listed, with their
+reasons, in `signoff/pending`. The main open item is the DC level of the RC cells in both shapers
+(IF and IS), which is still set by the difference of the cell's source and the preamplifier's copy.
+It makes the slow baseline drift for about a microsecond after the filters leave bypass, which is
+what holds the first pulse after READY off (`wakeup_settled`) and what spreads the gain codes at
+fast_hot (`gain_code_linearity`). A servo for those cells was designed and met its DC levels in
+block runs, but the sign-off benches did not converge with it; the failure notes in
+`doc/failures.rst` give the details.
 
-### Headroom at slow_cold
+### Drawn preamplifier
 
-From `make headroom` (ss, wcs passives, 3.0 V, -20 C, schematic), a 4.8 pC pulse at code 0 and a
+The preamplifier and its mirror array are drawn by `layout/preamp.tcl` (Magic, the kit's device
+generators) and signed off alone by `signoff/preamp.toml`: zero DRC errors, 97 devices and 12 ports
+matched in LVS, 94,650 um², and its input impedance at 10 MHz on the extracted view between 182 and
+227 ohm over the corners and temperatures (limit 500 ohm). `layout/README.md` has the floorplan, and
+`make doc/preamp_layout.png` redraws the picture below.
+
+![Preamplifier layout](doc/preamp_layout.png)
+
+### Input window at both extremes
+
+From `make headroom` at slow_cold and at fast_hot (schematic), a 4.8 pC pulse at code 0 and a
 1.67 pC pulse at code 15, both full scale at the mirror output.
 
-| Node | Code 0, 4.8 pC | Code 15, 1.67 pC | Limit it must respect |
-|---|---|---|---|
-| X (IN side of the loop) at rest / lowest | 2.196 / 2.112 V | 2.196 / 2.169 V | VDDA - X above the Vov of M1 at the peak |
-| Y (gate of M1) at rest / lowest | 1.945 / 1.540 V | 1.945 / 1.773 V | X - Y above the saturation voltage of M2 |
-| Drain of the output copies, lowest | 2.168 V | 2.169 V | VDDA - drain above the Vov of the copies at the peak |
-| D1 (N1 diode), highest | 1.380 V | 1.369 V | under the cascode gate plus one threshold |
-| IF at rest | 1.398 V | 1.244 V | above 0.5 V for the fast copy |
-| IS at rest / lowest | 1.438 / 0.758 V | 1.333 / 0.645 V | above 0.5 V for the slow copy |
-| SLOW, highest | 1.522 V | 1.515 V | |
-| OUTQ, highest | 2.569 V | 2.563 V | 0.43 V under VDDA for the follower's source |
+| Node | slow_cold, code 0 | slow_cold, code 15 | fast_hot, code 0 | fast_hot, code 15 |
+|---|---|---|---|---|
+| X at rest / lowest | 2.171 / 2.089 V | 2.171 / 2.144 V | 2.968 / 2.876 V | 2.968 / 2.938 V |
+| Y at rest / lowest | 1.945 / 1.533 V | 1.945 / 1.769 V | 2.681 / 2.218 V | 2.681 / 2.483 V |
+| Drain of the output copies, lowest | 2.036 V | 2.038 V | 2.764 V | 2.769 V |
+| D1 (N1 diode), highest | 1.389 V | 1.379 V | 1.345 V | 1.339 V |
+| IF at rest | 1.368 V | 1.179 V | 1.205 V | 0.523 V |
+| IS at rest / lowest | 1.417 / 0.730 V | 1.292 / 0.596 V | 1.240 / 0.422 V | 0.865 / 0.173 V |
+| SLOW, highest | 1.523 V | 1.515 V | 1.674 V | 1.477 V |
+| OUTQ, highest | 2.573 V | 2.567 V | 2.580 V | 2.377 V |
 
-### CPU time of the benches
+The replica that biases M2 keeps it 0.105 V (slow_cold) to 0.131 V (fast_hot) above its saturation
+voltage at rest, and M1 keeps 0.094 V above its own at the full-scale peak at fast_hot, with the
+copies at 0.13 V (scratch transient of the front end with the devices' saturation voltages). At
+fast_hot and code 15 the slow copy leaves saturation at the full-scale peak, because IS rests at
+0.87 V there instead of near its return; this is the RC-cell level above.
 
-Wall time of one ngspice run on one thread, measured on an 8-core machine that was running other
-benches at the same time. Trigger, gain code, ENC and Zin are from the `signoff run` of the
-clean clone; the others from single `signoff sim` runs at tt.
+### CPU time
 
-| Bench | Runs in a whole sign-off | Minutes a run |
-|---|---|---|
-| trigger | 24 (3 corners, 8 samples) | 7.4 |
-| gaincode | 24 (3 corners, 8 samples) | 7.2 |
-| enc | 9 (3 corners, 3 temperatures) | 1.5 |
-| zin | 9 (3 corners, 3 temperatures) | 0.4 |
-| channel | 3 | 4.0 |
-| wakeup | 3 | 5.2 |
-| power | 4 | 4.9 |
-| linearity | 3 | 3.0 |
-| stability | 3 | 3.0 |
-
-That is about 430 CPU-minutes, so a whole sign-off takes close to an hour on 8 cores, twice the
-30-minute aim. Trigger, gain code, wake-up, power and channel are over 3 minutes a run and are the
-ones to cut down before any sample is added.
+The whole sign-off of a clean clone took 34 minutes on 8 cores and 213 CPU-minutes, against the
+150 CPU-minutes that the project allows itself; the item is open. Most of it is the gain-code
+bench, 16 fresh transients of the front end for each of 24 runs.
 
 ## Recorded runs
 
 These runs are outside CI. Their results are kept here, failures too.
 
-**Power-up** (`make powerup`, tt, schematic). PD is held low and each supply ramps from 0 over
-2 us, the other one 3.8 us later.
+**Power-up** (`make powerup`, tt, schematic with the extracted preamplifier). PD is held low and
+each supply ramps from 0 over 2 us, the other one 3.8 us later.
 
-| First supply | READY rises | READY before both supplies are up | 3.3 V controls high early | Triggers |
-|---|---|---|---|---|
-| VDDA | once, 0.55 us after both are up | no | none | 0 |
-| VDDD | once, 0.25 us before VDDA reaches 95% | yes, at VDDA of about 2.7 V | ARM_H and TRACK_H | 0 |
+| First supply | READY rises | READY before both supplies are up | 3.3 V controls high early | Triggers | VDDA when BIAS_OK rises |
+|---|---|---|---|---|---|
+| VDDA | once, 0.35 us after both are up | no | none | 0 | 3.30 V |
+| VDDD | once, 0.75 us after both are up | no | none | 0 | 3.00 V, on the ramp |
 
-With VDDD first the logic waits for BIAS_OK, but the bias reference already flows while VDDA is
-still ramping, so READY comes at about 2.7 V, below the specified range. No trigger and no hold
-came out in either order. A supply monitor on VDDA in the BIAS_OK path is the fix, and it is on
-the list of open items.
+The VDDA monitor in the bias block holds BIAS_OK low until VDDA passes its rising trip, which a DC
+sweep of the bias block put between 2.837 and 2.853 V at tt, slow_cold and fast_hot and over 8
+mismatch samples, with 46 to 52 mV of hysteresis. READY no longer rises during the ramp.
 
-**Overstress** (`make overstress`, fast_hot, 3.6 V, schematic). Through a wake and a full-scale
-pulse, 150 of the 243 sg13_hv devices see more than the kit's 3.3 V between two of their
-terminals at some moment. Most are rail-to-rail: the level shifters (48), the gain switches and
-sleep switches of the preamplifier (53 with its clamp and off-state mirror units), the bias block
-(23) and the discriminator output (16). The worst is 3.73 V, on the discriminator's output stage,
-where the edge overshoots the supply. The run writes the full list to `overstress.txt` in its run
-folder. We accept the 3.6 V of the specified supply range on these gates and keep this list for the
-datasheet.
+**Gain code while awake** (`make codechange`, tt). The channel wakes at code 0, and G goes to 15
+while READY is high and a 160 fC pulse is held. In the run on the first-cut preamplifier the code
+reached the analog side only when PD went high, no trigger came but the three from the pulses, the
+held pulse moved by 0.075 mV across the change, a pulse after the change held within 0.6% of one
+before it, and after a sleep and a second wake the same pulse held 2.80 times higher (1 + 15/8 is
+2.875). On this version of the channel the run stopped with 'timestep too small' at the first gated
+clock edge; its step was cut to 0.4 ns and it was not run again.
+
+**Overstress** (`make overstress`, fast_hot, 3.6 V, first cut, not run again on this version).
+Through a wake and a full-scale pulse, 150 of the 243 sg13_hv devices saw more than the kit's
+3.3 V between two of their terminals at some moment, the worst 3.73 V on the discriminator's
+output stage. We accept the 3.6 V of the specified supply range on these gates and keep the list
+for the datasheet.
+
+Not made yet: the crossings, the 200-sample mismatch run, the overload run and the supply-step
+run; each is an open item.
 
 ## Ports
 

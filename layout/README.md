@@ -16,9 +16,9 @@ From the bottom up, the rows are:
   middle, and every other group has its units in mirrored pairs about it.
 - The five cascodes, right over the array.
 - The source resistors of the pedestal sinks.
-- The bias group: the input loop device M2 and the gate replica, the clamp, the switches and
-  inverters, the bias sink, their resistors, the three filter resistors and the three MIM filter
-  capacitors at the top.
+- The bias group: the input loop device M2 and the gate replicas of M1 and M2, the clamp, the
+  sleep switches and inverters, the bias sink, their resistors, the three filter resistors and
+  the three MIM filter capacitors at the top.
 
 Every row sits in a guard ring (N+ taps for PMOS, P+ taps for NMOS and resistors). M2 and
 the replica device have rings and wells of their own, tied to X and VR. Every unit is a separate instance,
@@ -34,31 +34,29 @@ The bias group is the upper half of the script, so it can be changed without tou
 The devices match the schematic in LVS, with these differences in how they are drawn:
 
 - The generator's `w` is one finger's width, so a unit of `w=10u ng=2` is drawn as `w 5 nf 2`.
-- XMC0 (`w=50u ng=3`) is drawn as five 10 um fingers, because 50/3 um is off the grid.
 - Resistors of more than about 40 um are straight segments in series (the 385 um filter resistors
   in ten), which LVS merges back.
 - The 36 um MIM capacitors exceed the generator's default 30 um limit, which the script raises.
 - Magic writes rppd without EXTBlock, and `finish.py` adds it over each resistor's pSD.
-- The 50 fF estimate on D1 (XCD1) is left out of the LVS schematic, since the extraction replaces it.
 
 ## Results
+
+From `signoff run signoff/preamp.toml` on the drawn preamplifier:
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
-| LVS | 86 devices and 12 ports match |
-| Area | 90,864 um² (230 x 393 um) |
-| Extracted wiring capacitance | 2.31 pF |
+| LVS | 97 devices and 12 ports match |
+| Area | 94,650 um² |
 
-Input impedance at 10 MHz (`preamp_zin` bench), larger of gain codes 0 and 15, in ohm:
+Input impedance at 10 MHz (`preamp_zin` bench, extracted, capacitance only), larger of gain codes
+0 and 15, in ohm:
 
 | Corner | -20 C | 27 C | 85 C |
 |---|---|---|---|
-| tt, extracted | 205 | 235 | 338 |
-| slow_cold, extracted | 207 | 225 | 276 |
-| fast_hot, extracted | 221 | 286 | 483 |
-| fast_hot, schematic | 237 | 301 | 495 |
+| tt | 196 | 201 | 209 |
+| slow_cold | 211 | 217 | 227 |
+| fast_hot | 182 | 186 | 192 |
 
-Code 0 is the larger at every point. The limit is 500 ohm, so fast_hot at 85 C has 3.5% of margin.
-In the bench the bias cell, the shapers and the level shifters come from their schematics, as the
-bench's own subcircuits, so the row judges the drawn preamplifier alone.
+The limit is 500 ohm. In the bench the bias cell, the shapers and the level shifters come from their
+schematics, as the bench's own subcircuits, so the row judges the drawn preamplifier alone.
