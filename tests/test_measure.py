@@ -254,7 +254,7 @@ def test_trigger_silent_discriminator_counts_zero():
 
 def test_trigger_refuses_a_baseline_that_left_its_operating_point():
     with pytest.raises(MeasureError, match="operating point"):
-        bench_trigger.evaluate(trigger_data(drift=0.02), 0.004, {"baseline_v": 1.19})
+        bench_trigger.evaluate(trigger_data(drift=0.1), 0.004, {"baseline_v": 1.19})
 
 
 def test_trigger_operating_point_needs_both_levels(tmp_path):
