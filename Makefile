@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange layout preamp-signoff
+.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange overload crossings layout preamp-signoff
 
 all: cells loops logic layout
 
@@ -102,6 +102,21 @@ overstress: all
 
 headroom: all
 	signoff sim benches/records.toml headroom --corner slow_cold
+	signoff sim benches/records.toml headroom --corner fast_hot
 
 codechange: all
 	signoff sim benches/records.toml codechange --corner tt
+
+overload: all
+	signoff sim benches/records.toml overload --corner tt
+
+CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
+CROSSING_BENCHES := zin enc linearity stability channel trigger
+
+# Every bench at every crossing, one after the other, each run's output in build/crossings
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
+		grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.txt; \
+	done; done

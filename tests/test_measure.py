@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import events, fits, loop, noise, scenario
-from measure import bench_channel, bench_stability, bench_trigger, bench_wakeup
+from measure import bench_channel, bench_overload, bench_stability, bench_trigger, bench_wakeup
 from measure.wave import MeasureError, emit, load, load_complex
 
 
@@ -299,3 +299,33 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
         bench_wakeup.evaluate(wakeup_data(lead=300e-9))
     with pytest.raises(MeasureError, match="clock period"):
         bench_wakeup.evaluate(wakeup_data(lead=-50e-9))
+
+
+# OVERLOAD
+
+def overload_data(errors, skip_hold=None):
+    t = np.arange(0, 10.8e-6, 1e-9)
+    windows = [(p + 100e-9, p + 500e-9) for k, p in enumerate(bench_overload.PULSES) if k != skip_hold]
+    _, hold = square(windows, stop=10.8e-6)
+    track = 1.2 - hold
+    outq = np.full_like(t, 1.6)
+    for pulse, error in zip(bench_overload.PULSES, errors):
+        outq[(t > pulse + 50e-9) & (t < pulse + 500e-9)] += 0.03 * (1 + error)
+    return {"track": (t, track), "outq": (t, outq), "disc": (t, np.zeros_like(t)), "in": (t, outq)}
+
+
+def test_overload_recovers_after_the_last_pulse_outside():
+    reference = overload_data([0] * 10)
+    figures = bench_overload.evaluate(overload_data([-0.5, -0.2, -0.06, -0.03] + [0] * 6), reference)
+    assert figures["recovered_us"] == pytest.approx(3.7)
+    assert figures["error_1us_pct"] == pytest.approx(-50.0, abs=0.5)
+    figures = bench_overload.evaluate(overload_data([-0.5, 0.01, 0.08, 0.0] + [0] * 6), reference)
+    assert figures["recovered_us"] == pytest.approx(3.7)
+
+
+def test_overload_without_recovery_or_hold_fails():
+    reference = overload_data([0] * 10)
+    with pytest.raises(MeasureError, match="no test pulse"):
+        bench_overload.evaluate(overload_data([0.0] * 9 + [0.2]), reference)
+    with pytest.raises(MeasureError, match="no hold"):
+        bench_overload.evaluate(overload_data([0] * 10, skip_hold=9), reference)

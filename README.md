@@ -108,8 +108,14 @@ Through a wake and a full-scale pulse, 150 of the 243 sg13_hv devices saw more t
 output stage. We accept the 3.6 V of the specified supply range on these gates and keep the list
 for the datasheet.
 
-Not made yet: the crossings, the 200-sample mismatch run, the overload run and the supply-step
-run; each is an open item.
+**Overload** (`make overload`, tt, gain code 0). A 48 pC pulse, ten times full scale, arrives at
+0.3 us, and 160 fC pulses follow every microsecond, each held and compared with the same pulse in a
+run without the overload. IN falls to 0.66 V, the discriminator stays high for 0.98 us, and the
+held 160 fC pulses come out 90%, 27%, 7.4% and 2.1% high at 1, 2, 3 and 4 us, then within 0.6%.
+The channel holds a 160 fC pulse within 5% again 3.7 us after the overload.
+
+Not made yet: the crossings record (`make crossings` runs it), the 200-sample mismatch run and the
+supply-step run; each is an open item.
 
 ## Ports
 
@@ -138,7 +144,9 @@ run; each is an open item.
 | `flow/` | Yosys synthesis of the sequencer and the writer of its transistor netlist |
 | `benches/` | one ngspice deck a bench, the shared test bed, and the recorded runs |
 | `measure/` | Python that the benches run after ngspice, with its tests in `tests/` |
-| `signoff/` | the sign-off configuration, the copied limits and the open items |
+| `layout/` | the Magic script of the preamplifier, its GDS finishing step and its picture |
+| `signoff/` | the sign-off configurations, the copied limits and the open items |
+| `tests/` | pytest tests of the measurement and build code, and the planted faults |
 | `doc/` | the design review and the design failures |
 
 ## Use
@@ -152,8 +160,10 @@ The tests and the whole sign-off, as CI runs them:
     make check
 
 Both build everything they need from source (xschem netlists of the cells, the sequencer through
-Yosys, the loop cuts of the stability bench). They need ngspice 45, xschem, Yosys, Python 3 with
-numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
-of this workplace. `signoff` judges every figure against the specification. Its last line is the
+Yosys, the loop cuts of the stability bench, the preamplifier's layout through Magic). They need
+ngspice 45, xschem, Yosys, Magic, Python 3 with numpy, scipy, pytest and KLayout's Python module,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `make
+check` signs off `signoff/preamp.toml` (the drawn preamplifier alone) and `signoff/channel.toml`
+(the channel). `signoff` judges every figure against the specification. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts that are not
 built yet, are listed in `signoff/pending` with their reasons, and CI prints that list.
