@@ -25,4 +25,7 @@ def phase_margin(frequency, gain):
     fraction = (np.log(magnitude[k - 1])) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
     frequency_c = frequency[k - 1] * (frequency[k] / frequency[k - 1]) ** fraction
-    return float(180 + crossing), float(frequency_c)
+    # the phase at the lowest frequency can sit a turn away after a low-frequency zero, so the
+    # margin is taken within one turn
+    margin = (180 + crossing + 180) % 360 - 180
+    return float(margin), float(frequency_c)

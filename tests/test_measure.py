@@ -148,6 +148,14 @@ def test_phase_margin_of_known_loop():
     assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(w * 1e-6)), abs=0.2)
 
 
+def test_margin_is_taken_within_one_turn():
+    f, gain = three_pole(1000.0)
+    margin, _ = loop.phase_margin(f, gain)
+    turned, _ = loop.phase_margin(f, gain * np.exp(1j * np.radians(170.0)))
+    assert -180 < turned <= 180
+    assert turned == pytest.approx((margin + 170.0 + 180.0) % 360.0 - 180.0, abs=0.5)
+
+
 def test_unstable_loop_gives_negative_margin():
     f, t = three_pole(91.0)
     assert loop.phase_margin(f, t)[0] < 0

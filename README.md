@@ -95,12 +95,11 @@ sweep of the bias block put between 2.837 and 2.853 V at tt, slow_cold and fast_
 mismatch samples, with 46 to 52 mV of hysteresis. READY no longer rises during the ramp.
 
 **Gain code while awake** (`make codechange`, tt). The channel wakes at code 0, and G goes to 15
-while READY is high and a 160 fC pulse is held. In the run on the first-cut preamplifier the code
-reached the analog side only when PD went high, no trigger came but the three from the pulses, the
-held pulse moved by 0.075 mV across the change, a pulse after the change held within 0.6% of one
-before it, and after a sleep and a second wake the same pulse held 2.80 times higher (1 + 15/8 is
-2.875). On this version of the channel the run stopped with 'timestep too small' at the first gated
-clock edge; its step was cut to 0.4 ns and it was not run again.
+while READY is high and a 160 fC pulse is held. The code reaches the analog side only 1.35 ns
+after PD goes high, never while READY is high. Only the three pulses trigger, the held pulse moves
+by 0.075 mV across the change and FAST by 0.7 mV, and a pulse after the change holds within 0.43%
+of one before it (34.69 against 34.55 mV). After a sleep and a second wake the same pulse holds
+2.80 times higher, 2.6% under the 1 + 15/8 = 2.875 of the code.
 
 **Overstress** (`make overstress`, fast_hot, 3.6 V, first cut, not run again on this version).
 Through a wake and a full-scale pulse, 150 of the 243 sg13_hv devices saw more than the kit's
