@@ -172,7 +172,8 @@ row says so and the item stands in ``signoff/pending``.
      - Sleep switches on the mirror gate, the array drains, N1, the replica line and node, the
        track-and-hold load and OUTQ, the discriminator's bias input, and every bias output. The
        discriminator's clamp no longer feeds its tail, and the level shifters' latch devices are
-       2 um long, so the shifters follow their inputs. A 10 Gohm shunt still stays as a solver aid.
+       2 um long, so the shifters follow their inputs. The DC iteration limit is 1000. A 10 Gohm
+       shunt still stays as a solver aid.
      - trigger rows give a value in every sample at tt; ``operating_point`` in the open items
    * - 22
      - M2 in triode at fast_hot: VDDA - X was fixed at 0.81 V while M1's source-gate voltage fell

@@ -25,7 +25,8 @@ def evaluate(data, sigma, operating_point):
     baseline = events.mean_between(t, fast, first - BASELINE_SPAN, first - 20e-9)
     threshold = events.mean_between(t, vth, first - BASELINE_SPAN, first - 20e-9)
 
-    # the noise belongs to the operating point, so the transient must start from it
+    # the noise belongs to the operating point, so the transient must start from it; 5 mV is 5%
+    # of the margin from the baseline to the threshold
     drift = abs(baseline - operating_point["baseline_v"])
     if drift > 5e-3:
         raise MeasureError(f"FAST moved {drift * 1e3:.1f} mV from its operating point before the pulses")
