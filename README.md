@@ -29,7 +29,30 @@ where a row has samples), unless the row says otherwise. The preamplifier is sim
 extracted layout (capacitance only) in every channel bench; every other block is simulated from its
 schematic with estimated wire loads.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in all 24 runs | trigger, every corner, 8 samples | met |
+| threshold_over_noise | 5 sigma | 22.2 sigma worst (fast_hot), 22.2 to 29.1 | trigger, every corner, 8 samples | met |
+| fast_enc | 2 fC | 1.10 fC at tt and 27 C, 1.23 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
+| input_impedance | 500 ohm | 202 ohm at tt and 27 C, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
+| gain_code_linearity | 2% | 1.26% worst at tt, 0.96% at slow_cold, 3.83% at fast_hot; one tt sample gave no value | gaincode, every corner, 8 samples | open |
+| slow_nonlinearity | 2% FS | 0.57% FS at tt, 1.01% FS worst (fast_hot) | linearity, every corner | met |
+| wakeup_time | 2 us | 1.25 us at every corner (READY 1.05 us after release) | wakeup, every corner | met |
+| wakeup_settled | 5% | 25.1% at tt, 35.8% at fast_hot, 104.9% at slow_cold | wakeup, every corner | open |
+| quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
+| trigger_right_after_ready (own row) | 1 pulse | 0 at every corner | wakeup, every corner | open |
+| power_active | 5 mW | 3.47 mW (code 15), 2.53 mW at code 0 | power, tt | met |
+| power_down_current | 2 uA | 1.21 uA at tt and 85 C, 1.68 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
+| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.88 at tt) | channel, every corner | met |
+| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.9, 64.5 and 83.0 deg at tt; worst 59.8 (slow amplifier, fast_hot) | stability, every corner | met |
+| preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
+| model_agreement, logic rows | | not built yet | | open |
+
+The input loop's margin at fast_hot printed as 416.5 deg in that run, a turn too high; the
+measurement now takes it within one turn (56.5 deg). The stretch rows gate nothing: ENC reaches
+0.99 to 1.23 fC against the stretch 1 fC, and the wake-up 1.25 us against 1 us. Every figure in the
+table is from the whole sign-off of a clean clone of the commit that added the DC iteration limit,
+which ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel.
 
 The stretch rows are printed by every run and gate nothing. Rows marked open are listed, with their
 reasons, in `signoff/pending`. The main open item is the DC level of the RC cells in both shapers
@@ -74,9 +97,18 @@ fast_hot and code 15 the slow copy leaves saturation at the full-scale peak, bec
 
 ### CPU time
 
-The whole sign-off of a clean clone took 34 minutes on 8 cores and 213 CPU-minutes, against the
-150 CPU-minutes that the project allows itself; the item is open. Most of it is the gain-code
-bench, 16 fresh transients of the front end for each of 24 runs.
+The same whole sign-off took 46 minutes on 8 cores and 333 CPU-minutes (user time of `.ci/run`,
+the build included), against the 150 CPU-minutes that the project allows itself; the item is
+open. Most of it is the gain-code bench, 16 fresh transients of the front end for each of 24 runs,
+where many operating points are found only through ngspice's transient fallback.
+
+| Bench | Runs in a whole sign-off |
+|---|---|
+| trigger | 24 (3 corners, 8 samples), and 24 more for the planted fault |
+| gaincode | 24 (3 corners, 8 samples) |
+| enc, zin | 9 each (3 corners, 3 temperatures) |
+| power | 4 |
+| channel, wakeup, linearity, stability | 3 each |
 
 ## Recorded runs
 
@@ -120,7 +152,7 @@ supply-step run; each is an open item.
 
 | Pin | Direction | Level | Use |
 |---|---|---|---|
-| IN | input | analog, about 2.2 to 2.9 V | anode; the tube pulls current out of the pin |
+| IN | input | analog, about 2.2 to 3.0 V | anode; the tube pulls current out of the pin |
 | VTH | input | analog, 1.2 to 1.6 V | discriminator threshold, 1.29 V for every corner |
 | VREF | input | 1.20 V | bias reference; sets every current and both baselines |
 | G[3:0] | input | VDDD | gain code, static; gain = 1 + G/8 |
