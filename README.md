@@ -49,7 +49,8 @@ schematic with estimated wire loads.
 | model_agreement, logic rows | | not built yet | | open |
 
 The input loop's margin at fast_hot printed as 416.5 deg in that run, a turn too high; the
-measurement now takes it within one turn (56.5 deg). The stretch rows gate nothing: ENC reaches
+measurement now takes it within one turn, and `signoff sim signoff/channel.toml stability --corner
+fast_hot` gives 56.5 deg. The stretch rows gate nothing: ENC reaches
 0.99 to 1.23 fC against the stretch 1 fC, and the wake-up 1.25 us against 1 us. Every figure in the
 table is from the whole sign-off of a clean clone of the commit that added the DC iteration limit,
 which ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel.
