@@ -3,7 +3,7 @@ import math
 import os
 
 from measure import events, scenario
-from measure.wave import MeasureError, emit, load
+from measure.wave import emit, load
 
 TRIG_WINDOW = (-10e-9, 300e-9)
 RATIO_EXPECTED = 10.0
@@ -42,10 +42,7 @@ def evaluate(data):
     empty = [edge for edge in edges if not any(abs(edge - h) < 1e-9 for h in holds)]
     amplitudes, pedestals = [], []
     for charge, edge in zip(charges, holds):
-        before = [e for e in empty if e < charge]
-        if not before:
-            raise MeasureError(f"no hold without charge before the pulse at {charge:g} s")
-        pedestals.append(scenario.held_amplitude(t, outq, before[-1], before[-1] + 1e-9))
+        pedestals.append(scenario.pedestal_before(t, outq, empty, charge))
         amplitudes.append(scenario.held_amplitude(t, outq, charge, edge) - pedestals[-1])
     pedestal = pedestals[0]
     ratio = amplitudes[1] / amplitudes[0] if amplitudes[0] > 0 else float("nan")

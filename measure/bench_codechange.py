@@ -13,13 +13,6 @@ HOLD_END_MARGIN = 20e-9     # last held reading this long before the hold ends
 GAIN_TOP = 1 + 15 / 8
 
 
-def pedestal_before(t, outq, empty_holds, charge):
-    before = [edge for edge in empty_holds if edge < charge]
-    if not before:
-        raise MeasureError(f"no hold without charge before the pulse at {charge:g} s")
-    return scenario.held_amplitude(t, outq, before[-1], before[-1] + 1e-9)
-
-
 def evaluate(data):
     t, pd = data["pd"]
     level = scenario.logic_level(t, pd)
@@ -61,7 +54,7 @@ def evaluate(data):
     fast_step = (fast_at[2] - fast_at[1]) - (fast_at[1] - fast_at[0])
 
     empty = [edge for edge in hold_edges if not any(abs(edge - h) < 1e-9 for h in pulse_holds)]
-    amplitudes = [scenario.held_amplitude(t, outq, charge, edge) - pedestal_before(t, outq, empty, charge)
+    amplitudes = [scenario.held_amplitude(t, outq, charge, edge) - scenario.pedestal_before(t, outq, empty, charge)
                   for charge, edge in zip(charges, pulse_holds)]
     if amplitudes[0] <= 0:
         raise MeasureError("the first pulse shows no held amplitude")

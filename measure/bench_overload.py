@@ -35,7 +35,11 @@ def evaluate(overloaded, reference):
     # the hold strobe swings over the same logic supply as the discriminator's output
     t, disc = overloaded["disc"]
     level = scenario.logic_level(t, overloaded["track"][1])
-    figures = {"recovered_us": (recovered - 0.3e-6) * 1e6,
+    # the overload's arrival is where IN reaches its lowest level, before the first test pulse
+    t_in, v_in = overloaded["in"]
+    early = t_in < PULSES[0] - 0.1e-6
+    arrival = float(t_in[early][np.argmin(v_in[early])])
+    figures = {"recovered_us": (recovered - arrival) * 1e6,
                "disc_high_us": float(np.sum(np.diff(t)[disc[:-1] > level])) * 1e6}
     for k, value in enumerate(error, 1):
         figures[f"error_{k}us_pct"] = value * 100

@@ -46,6 +46,14 @@ def hold_after(t, hold, level, charge_time):
     return events.first_rise(t, hold, level, after=charge_time)
 
 
+def pedestal_before(t, outq, empty_holds, charge_time):
+    """Held step of the last hold without charge ahead of a pulse, which a readout subtracts."""
+    before = [edge for edge in empty_holds if edge < charge_time]
+    if not before:
+        raise MeasureError(f"no hold without charge before the pulse at {charge_time:g} s")
+    return held_amplitude(t, outq, before[-1], before[-1] + 1e-9)
+
+
 def main_guard(function):
     try:
         function()

@@ -319,7 +319,8 @@ def overload_data(errors, skip_hold=None):
     outq = np.full_like(t, 1.6)
     for pulse, error in zip(bench_overload.PULSES, errors):
         outq[(t > pulse + 50e-9) & (t < pulse + 500e-9)] += 0.03 * (1 + error)
-    return {"track": (t, track), "outq": (t, outq), "disc": (t, np.zeros_like(t)), "in": (t, outq)}
+    anode_in = 2.5 - 1.8 * np.exp(-((t - 0.3e-6) / 50e-9) ** 2)
+    return {"track": (t, track), "outq": (t, outq), "disc": (t, np.zeros_like(t)), "in": (t, anode_in)}
 
 
 def test_overload_recovers_after_the_last_pulse_outside():
