@@ -1,25 +1,23 @@
 Fast-path noise at gain code 0 from .noise with the bias block, and the gain from a 50 fC pulse
 .include $ROOT/benches/testbed.spice
-.include $ROOT/netlist/frontend.spice
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VLOW LOW 0 0
-VHIGH HIGH 0 {vddd}
 
 CDET IN 0 20p
 IAC 0 IN dc 0 ac 1
 XQ IN anode q=50f t0=1u
-XFE IN LOW LOW LOW LOW HIGH HIGH HIGH DISC OUTQ VDDA VDDD rig_fe
+XFE IN LOW LOW LOW LOW DISC VDDA VDDD rig_fast
 
 .options method=gear reltol=1e-4
 .control
-noise v(xfe.xfe.fast) IAC dec 20 1k 1G
+noise v(xfe.fast) IAC dec 20 1k 1G
 setplot noise1
 wrdata enc_noise.txt onoise_spectrum
 setplot const
-save v(xfe.xfe.fast) v(xq.mon)
+save v(xfe.fast) v(xq.mon)
 tran 0.1n 1.4u 0.8u 0.2n
-wrdata enc_pulse.txt v(xfe.xfe.fast) v(xq.mon)
+wrdata enc_pulse.txt v(xfe.fast) v(xq.mon)
 .endc
 .end

@@ -1,6 +1,5 @@
-Held charge gain over the 16 gain codes, 0.8 pC each, a fresh transient of the awake front end per code
+Held charge gain over the 16 gain codes, 0.8 pC each, a fresh transient of the awake slow path per code
 .include $ROOT/benches/testbed.spice
-.include $ROOT/netlist/frontend.spice
 
 .param t_q=0.1u b0=0 b1=0 b2=0 b3=0
 
@@ -10,16 +9,18 @@ VB0 GS0 0 {b0*vddd}
 VB1 GS1 0 {b1*vddd}
 VB2 GS2 0 {b2*vddd}
 VB3 GS3 0 {b3*vddd}
-VHIGH HIGH 0 {vddd}
 VTRK TRACKS 0 pwl(0 {vddd} {t_q+hold_delay} {vddd} {t_q+hold_delay+1n} 0)
+
+* The servo leaves its wake mode at 10 ns, 90 ns before the charge, as after a wake
+VFIL FILS 0 pwl(0 0 10n 0 11n {vddd})
 
 CDET IN 0 20p
 XQ IN anode q=0.8p t0={t_q}
-XFE IN GS0 GS1 GS2 GS3 HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
+XSP IN GS0 GS1 GS2 GS3 TRACKS FILS OUTQ VDDA VDDD rig_slow
 
 .options method=gear reltol=1e-4
 .control
-save v(outq) v(tracks) v(xq.mon) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.xsf.ndc) v(xfe.xfe.xss.ndc)
+save v(outq) v(tracks) v(xq.mon) v(xsp.is) v(xsp.xss.ndc)
 let code = 0
 while code < 16
   let bit0 = code % 2
@@ -34,11 +35,9 @@ while code < 16
   tran 0.2n 0.6u 0 1n
   wrdata gaincode_{$&code}.txt v(tracks) v(outq) v(xq.mon)
 
-  * RC cells against their returns in the operating point, at the two end codes
+  * The slow RC cell against its return in the operating point, at the two end codes
   if code = 0 or code = 15
-    let if_ndc = 1000 * (v(xfe.xfe.if)[0] - v(xfe.xfe.xsf.ndc)[0])
-    let is_ndc = 1000 * (v(xfe.xfe.is)[0] - v(xfe.xfe.xss.ndc)[0])
-    echo "if_ndc_code{$&code}_mv = $&if_ndc"
+    let is_ndc = 1000 * (v(xsp.is)[0] - v(xsp.xss.ndc)[0])
     echo "is_ndc_code{$&code}_mv = $&is_ndc"
   end
   let code = code + 1

@@ -1,18 +1,19 @@
-Held amplitude from 0 to 4.8 pC at gain code 0, a fresh transient of the front end per charge
+Held amplitude from 0 to 4.8 pC at gain code 0, a fresh transient of the slow path per charge
 .include $ROOT/benches/testbed.spice
-.include $ROOT/netlist/frontend.spice
 
 .param t_q=0.1u charge=0
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VLOW LOW 0 0
-VHIGH HIGH 0 {vddd}
 VTRK TRACKS 0 pwl(0 {vddd} {t_q+hold_delay} {vddd} {t_q+hold_delay+1n} 0)
+
+* The servo leaves its wake mode at 10 ns, 90 ns before the charge, as after a wake
+VFIL FILS 0 pwl(0 0 10n 0 11n {vddd})
 
 CDET IN 0 20p
 XQ IN anode q={charge} t0={t_q}
-XFE IN LOW LOW LOW LOW HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
+XSP IN LOW LOW LOW LOW TRACKS FILS OUTQ VDDA VDDD rig_slow
 
 .options method=gear reltol=1e-4
 .control

@@ -35,7 +35,7 @@ VPF FB FA dc 0 ac 0
 IPF 0 FB dc 0 ac 0
 XDIS FAST VTH EN_H IBD DISC_H VDDA 0 discri
 
-XSS IS IBS VHALF FILT_H SLOW VDDA 0 SA SB shaper_slow_loop
+XSS IS IBS VHALF VREFF FILT_H EN_H SLOW VDDA 0 SA SB shaper_slow_loop
 VPS SB SA dc 0 ac 0
 IPS 0 SB dc 0 ac 0
 XTH SLOW TRACK_H ARM_H VHALF IBT EN_H OUTQ VDDA 0 trackhold

@@ -69,3 +69,76 @@ XFE IN VTH VREF G_H0 G_H1 G_H2 G_H3 BIAS_EN_H FILT_H ARM_H TRACK_H DISC_H BIAS_O
 XLD DISC_H DISC VDDD 0 lvldn
 COUT OUTQ 0 5p
 .ends
+
+* SLOW-PATH RIG
+* What the gain-code rows need: bias, preamplifier, slow shaper and track-and-hold, awake, with the
+* 3.3 V controls through level shifters. The fast copy drains into a source at the fast cell's DC
+* return (VREFF plus a follower's source-gate voltage, about 1.86 V), and the unused bias outputs
+* into diodes the size of the shapers' input diodes, so each branch works where it works in the channel.
+* FILS drives FILT_H: a bench holds it low at its operating point, so the slow cell's servo starts
+* in its wake mode as in the channel, and raises it before the charge arrives.
+.subckt rig_slow IN GS0 GS1 GS2 GS3 TRACKS FILS OUTQ VDDA VDDD
+VREF0 VREF0 0 1.2
+RREF VREF0 VREF 1k
+XC0 GS0 G_H0 VDDD VDDA 0 ctl
+XC1 GS1 G_H1 VDDD VDDA 0 ctl
+XC2 GS2 G_H2 VDDD VDDA 0 ctl
+XC3 GS3 G_H3 VDDD VDDA 0 ctl
+XCEN VDDD BIAS_EN_H VDDD VDDA 0 ctl
+XCARM VDDD ARM_H VDDD VDDA 0 ctl
+XCFILT FILS FILT_H VDDD VDDA 0 ctl
+XCTRK TRACKS TRACK_H VDDD VDDA 0 ctl
+XBIAS VREF BIAS_EN_H FILT_H IBP IBF IBS IBD IBT VREFF VHALF BIAS_OK_H VDDA 0 bias
+XPRE IN G_H0 G_H1 G_H2 G_H3 IBP FILT_H BIAS_EN_H IF IS VDDA 0 preamp
+VIF IF 0 1.86
+XDF IBF IBF 0 0 sg13_hv_nmos w=8u l=2u ng=4
+XDD IBD IBD 0 0 sg13_hv_nmos w=8u l=2u ng=4
+XSS IS IBS VHALF VREFF FILT_H BIAS_EN_H SLOW VDDA 0 shaper_slow
+XTH SLOW TRACK_H ARM_H VHALF IBT BIAS_EN_H OUTQ VDDA 0 trackhold
+* wire loads of the front end on these nets
+XCIS IS 0 cparasitic C=30f
+XCSLOW SLOW 0 cparasitic C=30f
+XCBIAS1 IBP 0 cparasitic C=40f
+XCBIAS3 IBS 0 cparasitic C=40f
+XCBIAS5 IBT 0 cparasitic C=40f
+XCVH VHALF 0 cparasitic C=40f
+XCVR VREFF 0 cparasitic C=40f
+COUT OUTQ 0 5p
+.ends
+
+* FAST-PATH RIG
+* What the trigger, noise and input-impedance rows need: bias, preamplifier, fast shaper and
+* discriminator, awake and armed, with the 3.3 V controls through level shifters. The slow copy
+* drains through the slow cell's R1 (about 200 kohm) into a source at its DC return (about 1.9 V)
+* with the cell's source current, and the unused bias outputs into diodes the size of the blocks'
+* input diodes.
+.subckt rig_fast IN GS0 GS1 GS2 GS3 DISC_H VDDA VDDD
+VREF0 VREF0 0 1.2
+RREF VREF0 VREF 1k
+VTH0 VTH0 0 {vth_set}
+RTH VTH0 VTH 1k
+XC0 GS0 G_H0 VDDD VDDA 0 ctl
+XC1 GS1 G_H1 VDDD VDDA 0 ctl
+XC2 GS2 G_H2 VDDD VDDA 0 ctl
+XC3 GS3 G_H3 VDDD VDDA 0 ctl
+XCEN VDDD BIAS_EN_H VDDD VDDA 0 ctl
+XCFILT VDDD FILT_H VDDD VDDA 0 ctl
+XBIAS VREF BIAS_EN_H FILT_H IBP IBF IBS IBD IBT VREFF VHALF BIAS_OK_H VDDA 0 bias
+XPRE IN G_H0 G_H1 G_H2 G_H3 IBP FILT_H BIAS_EN_H IF IS VDDA 0 preamp
+VIS NDCS 0 1.9
+IIS 0 IS 25u
+RIS IS NDCS 200k
+XDS IBS IBS 0 0 sg13_hv_nmos w=8u l=2u ng=4
+XDT IBT IBT 0 0 sg13_hv_nmos w=4u l=2u ng=1
+XSF IF IBF VREFF FILT_H FAST VDDA 0 shaper_fast
+XDIS FAST VTH BIAS_EN_H IBD DISC_H VDDA 0 discri
+XLD DISC_H DISC VDDD 0 lvldn
+* wire loads of the front end on these nets
+XCIF IF 0 cparasitic C=30f
+XCFAST FAST 0 cparasitic C=30f
+XCBIAS1 IBP 0 cparasitic C=40f
+XCBIAS2 IBF 0 cparasitic C=40f
+XCBIAS4 IBD 0 cparasitic C=40f
+XCVR VREFF 0 cparasitic C=40f
+XCVH VHALF 0 cparasitic C=40f
+.ends

@@ -1,34 +1,43 @@
-Trigger at gain code 0 on one awake front end: fast-path noise, then 50 fC and 15 fC at the fixed threshold
+Trigger at gain code 0 on one awake fast path: fast-path noise, then 50 fC and 15 fC at the fixed threshold
 .include $ROOT/benches/testbed.spice
-.include $ROOT/netlist/frontend.spice
 
-.param t_50=0.4u t_15=0.9u
+.param t_50=0.4u t_15=0.9u code15=0
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
-VLOW LOW 0 0
-VHIGH HIGH 0 {vddd}
+* gain bits, all low for the rows; all high only for the RC cell's level at code 15
+VGB GB 0 {code15*vddd}
 
 * The AC source carries no current in the transient, so the noise and the pulses see one circuit
 CDET IN 0 20p
 IAC 0 IN dc 0 ac 1
 XQ1 IN anode q=50f t0={t_50}
 XQ2 IN anode q=15f t0={t_15}
-XFE IN LOW LOW LOW LOW HIGH HIGH HIGH DISC OUTQ VDDA VDDD rig_fe
+XFE IN GB GB GB GB DISC VDDA VDDD rig_fast
 
 .options method=gear reltol=1e-4
 .control
 op
-let baseline = v(xfe.xfe.fast)
+let baseline = v(xfe.fast)
 let threshold = v(xfe.vth)
 echo "baseline_v = $&baseline"
 echo "threshold_v = $&threshold"
-noise v(xfe.xfe.fast) IAC dec 20 1k 1G
+let if_ndc = 1000 * (v(xfe.if) - v(xfe.xsf.ndc))
+echo "if_ndc_code0_mv = $&if_ndc"
+noise v(xfe.fast) IAC dec 20 1k 1G
 setplot noise1
 wrdata trigger_noise.txt onoise_spectrum
 setplot const
-save v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
+save v(disc) v(xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
 tran 0.2n 1.3u 0 0.5n
-wrdata trigger.txt v(disc) v(xfe.xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
+wrdata trigger.txt v(disc) v(xfe.fast) v(xfe.vth) v(xq1.mon) v(xq2.mon) v(vddd)
+
+* The fast RC cell against its return at code 15
+alterparam code15 = 1
+reset
+save v(xfe.if) v(xfe.xsf.ndc)
+op
+let if_ndc = 1000 * (v(xfe.if) - v(xfe.xsf.ndc))
+echo "if_ndc_code15_mv = $&if_ndc"
 .endc
 .end

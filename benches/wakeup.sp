@@ -7,7 +7,7 @@ Wake-up: a pulse right after READY against a settled one, and a separate wake wi
 * Each release sits 50 ns ahead of a rising clock edge, so BIAS_OK never races the synchroniser.
 * READY comes about 1.05 us after the release; the measured pulse follows it by 0.1 us, inside
 * one clock period, and the measurement checks that it did.
-.param t_wake=0.2u t_ready=1.05u
+.param t_wake=0.2u t_ready=1.65u
 .param t_after={t_wake+t_ready+0.1u} t_settled={t_wake+5u}
 .param t_wake_early=0.8u t_early={t_wake_early+t_ready-0.08u} t_hold_asleep={t_wake_early+0.6u}
 .param measured=1 early=0
@@ -53,7 +53,7 @@ wrdata wakeup.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.xch.tr
 alterparam measured=0
 alterparam early=1
 reset
-tran 0.2n 2.3u 0 0.4n
+tran 0.2n 2.7u 0 0.4n
 wrdata wakeup_early.txt v(xrig.pd) v(trig) v(ready) v(xrig.xch.track_h) v(xqe.mon)
 meas tran in_min_sleep min v(in) from=0 to=0.8u
 .endc

@@ -1,14 +1,12 @@
 Input impedance at 10 MHz, without the detector, at gain code 0
 .include $ROOT/benches/testbed.spice
-.include $ROOT/netlist/frontend.spice
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VLOW LOW 0 0
-VHIGH HIGH 0 {vddd}
 
 IAC 0 IN dc 0 ac 1
-XFE IN LOW LOW LOW LOW HIGH HIGH HIGH DISC OUTQ VDDA VDDD rig_fe
+XFE IN LOW LOW LOW LOW DISC VDDA VDDD rig_fast
 
 .control
 ac dec 20 1meg 100meg

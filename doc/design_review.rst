@@ -114,8 +114,10 @@ Second reading
      - serious
      - The bypass switches are closed in sleep, so every filter capacitor sits on its own line and
        the wake starts from one state whatever the sleep length. The wakeup bench starts from the
-       sleep operating point, which is that state. The RC-cell sources of the shapers are fixed
-       sources from filtered lines, whose filters are bypassed until FILT_H like the others.
+       sleep operating point, which is that state. The fast shaper's RC-cell source is a fixed
+       source from a filtered line, bypassed until FILT_H like the others; the slow one is set by
+       its servo, whose gate is tied to the currentless reference in sleep, so that every wake
+       starts from one state.
      - ``wakeup_time``, ``wakeup_settled``
    * - 16
      - A trigger arm set on a clock edge loses a pulse that comes within a clock period of READY.
@@ -155,16 +157,21 @@ row says so and the item stands in ``signoff/pending``.
        them through R1: IF 0.52 V under its return at tt and 0.15 to 0.77 V under it over 8
        samples, drifting for about 1 us after FILT_H.
      - serious
-     - Open. A DC servo on each RC-cell source was designed and held IF and IS within 30 mV of
-       their returns at every corner and sample, but the benches lost their operating point with it
-       (failure notes), so the shapers keep their fixed sources.
-     - IF - NDC and IS - NDC printed by the gaincode bench at codes 0 and 15 in every sample;
-       ``wakeup_settled`` (open)
+     - The slow shaper has the plan's servo: a wake stage (16 uA) drives the source's gate
+       through RP into CF (1.8 pF to VDDA), and a 6 nA hold stage integrates on it once FILT_H is
+       high; in sleep the gate sits at the currentless reference. Open for the fast shaper, whose
+       servo worked in a wake-up run but whose awake operating point ngspice does not find
+       (failure notes); it keeps its fixed source.
+     - IS - NDC printed by the gaincode bench and IF - NDC by the trigger bench, at codes 0 and
+       15 in every sample; ``gain_code_linearity``, ``wakeup_settled``
    * - 20
      - An integrating servo alone cannot settle the RC cell within the wake.
      - serious
-     - Open with row 19. The servo that was tried had a fast wake mode ending 0.15 us after FILT_H.
-     - ``wakeup_settled`` (open)
+     - The wake stage is the proportional path: RP (64 kohm) with CF puts the PI zero at 115 ns
+       under a crossover of about 3.6 MHz on the cell. At FILT_H only its output is cut; it stays
+       biased so that nothing in it moves, and the hold stage has a boost until then so that it
+       is settled at the handover. Open for the fast shaper with row 19.
+     - ``wakeup_settled``
    * - 21
      - The operating point is set by a 10 Gohm shunt; about 40 nodes sit between off devices in
        sleep, and awake points are lost in mismatch samples.
@@ -232,3 +239,33 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - Open (``sleep_clamp_level``).
      - wakeup bench
+   * - 32
+     - The slow amplifier's summing node sat at VDDA in sleep, so each wake recharged CC by 1.7 V
+       through RFB for about 1 us with the amplifier railed, and the RC cell carried that current
+       into the wake.
+     - serious
+     - A switch on the complement of BIAS_EN_H holds SLOW at VHALF in sleep, and through RFB the
+       summing node.
+     - ``wakeup_settled``
+   * - 33
+     - The slow cell's DC return sat at VHALF plus a follower's voltage (1.36 V), too low for an
+       NMOS servo pair with a wide input range and close to the slow copy's saturation at full
+       scale.
+     - minor
+     - The follower takes VREFF like the fast one, so NDC is about 1.86 V; the amplifier keeps
+       VHALF.
+     - IS - NDC in the gaincode bench, ``slow_nonlinearity``
+   * - 34
+     - The wake of the slow cell needs about 1.1 us after the bias is up.
+     - serious
+     - N_WAKE is 5: READY 1.45 us after the release, FILT_H 0.2 us before it; the wake-up row
+       allows 2 us.
+     - ``wakeup_time``, ``wakeup_settled``
+   * - 35
+     - The track-and-hold left reset and started tracking at READY, so the kick of its switches
+       was still settling in OUTQ when the pulse came 0.1 us later: 15 to 20 mV of the 48% error
+       of the first wake-up run with the slow servo at tt.
+     - serious
+     - ARM_H and TRACK_H follow FILT_H, one gated clock before READY; HOLD still acts only once
+       READY is high.
+     - ``wakeup_settled``, ``quiet_before_ready``

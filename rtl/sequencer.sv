@@ -1,6 +1,6 @@
 // Wake-up sequencer that releases the readout channel once the bias has settled.
 module sequencer #(
-  parameter int N_WAKE = 3  // gated clock edges from reset release to ready
+  parameter int N_WAKE = 6  // gated clock edges from reset release to ready
 ) (
   input  logic clk,
   input  logic pd,
@@ -41,12 +41,13 @@ module sequencer #(
     end
 
   // FILTER RELEASE
-  // The bias-line filters leave bypass one gated edge ahead of ready. Bypass lasts
-  // until the preamplifier lines have settled, because the shapers take their
-  // standing current from the level reached at that moment.
+  // The bias-line filters leave bypass, and the slow cell's servo its wake mode, two
+  // gated edges ahead of ready. Bypass lasts until the preamplifier lines and the
+  // servo have settled; the two edges after it let the track-and-hold, which starts
+  // tracking here, settle before ready.
   always_ff @(posedge gated_clk or negedge run_n)
     if (!run_n)                    filt <= 1'b0;
-    else if (count >= N_WAKE - 2)  filt <= 1'b1;
+    else if (count >= N_WAKE - 3)  filt <= 1'b1;
 
   // CLOCK GATE
   // The gate opens one clock after run_n rises, so no gated edge comes near the
@@ -70,8 +71,11 @@ module sequencer #(
     end
 
   // OUTPUT GATING
-  assign arm   = ready;
-  assign track = ready & ~hold;
+  // The track-and-hold leaves reset and tracks from the filter release, two gated
+  // edges ahead of ready, so the kick of its switches has settled when ready rises;
+  // HOLD acts only once ready is high.
+  assign arm   = filt;
+  assign track = filt & ~(hold & ready);
 
   // TRIGGER ARMING
   // The latch sets without a clock once ready is high and disc is low, so a
