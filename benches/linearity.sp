@@ -17,6 +17,9 @@ XSP IN LOW LOW LOW LOW TRACKS FILS OUTQ VDDA VDDD rig_slow
 
 .options method=gear reltol=1e-4
 .control
+* Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
+* 10 ns steps: the 100 ns default stops on the input loop with a timestep too small
+optran 1 1 1 10n 10u 0
 save v(outq) v(tracks) v(xq.mon)
 compose charges values 0 0.3e-12 0.6e-12 1.2e-12 2.4e-12 3.6e-12 4.8e-12
 let k = 0

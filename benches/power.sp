@@ -22,7 +22,8 @@ XRIG IN PDS CLKS LOW GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 .options method=gear reltol=1e-4
 .control
 save i(vdda) i(vddd) v(vdda) v(vddd)
-tran 1n 15u 0 1n
+* A largest step of 0.5 ns: with 1 ns the second wake stopped at a clock edge with a timestep too small
+tran 1n 15u 0 0.5n
 * Active windows end before the next change. The sleep window starts 8 us into sleep, once the
 * clamp has brought IN up to VDDA and every line has discharged.
 let power = -(i(vdda) * v(vdda) + i(vddd) * v(vddd)) * 1e3

@@ -17,6 +17,9 @@ XFE IN GB GB GB GB DISC VDDA VDDD rig_fast
 
 .options method=gear reltol=1e-4
 .control
+* Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
+* 10 ns steps: the 100 ns default stops on the input loop with a timestep too small
+optran 1 1 1 10n 10u 0
 op
 let baseline = v(xfe.fast)
 let threshold = v(xfe.vth)

@@ -174,7 +174,7 @@ T {output wire} 380 2300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2560 0 0 {name=CPB w=58u l=58u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 2530 3 0 {name=l113 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 0 2590 1 0 {name=l114 sig_type=std_logic lab=VDDA}
-T {reference filter, about 5 pF on 1/gm of MPD: a few MHz against the reference noise} -40 2620 0 0 0.2 0.2 {}
+T {about 5 pF on 1/gm of MPD: filters the reference for the amplifier and follower mirrors} -40 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 2560 0 0 {name=RP w=0.5u l=24.6u b=4 body=VSSA model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 420 2530 3 0 {name=l115 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 420 2590 1 0 {name=l116 sig_type=std_logic lab=PX}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 1280 2850 0 1 {name=l141 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1240 2880 0 0 {name=l142 sig_type=std_logic lab=FILT_L}
 C {lab_pin.sym} 1280 2910 0 1 {name=l143 sig_type=std_logic lab=WO}
 C {lab_pin.sym} 1280 2880 0 1 {name=l144 sig_type=std_logic lab=VSSA}
-T {cuts the wake output at FILT_H, so its turn-off charge stays off CF} 1220 2940 0 0 0.2 0.2 {}
+T {cuts the wake output at FILT_H; the stage stays biased, so only this switch charge reaches CF} 1220 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 2880 0 0 {name=MHA w=1u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 1700 2850 0 1 {name=l145 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1660 2880 0 0 {name=l146 sig_type=std_logic lab=IS}

@@ -56,13 +56,22 @@ table is from the whole sign-off of a clean clone of the commit that added the D
 which ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel.
 
 The stretch rows are printed by every run and gate nothing. Rows marked open are listed, with their
-reasons, in `signoff/pending`. The main open item is the DC level of the RC cells in both shapers
-(IF and IS), which is still set by the difference of the cell's source and the preamplifier's copy.
-It makes the slow baseline drift for about a microsecond after the filters leave bypass, which is
-what holds the first pulse after READY off (`wakeup_settled`) and what spreads the gain codes at
-fast_hot (`gain_code_linearity`). A servo for those cells was designed and met its DC levels in
-block runs, but the sign-off benches did not converge with it; the failure notes in
-`doc/failures.rst` give the details.
+reasons, in `signoff/pending`.
+
+The slow shaper's RC cell is set by a DC servo: a wake stage drives the source's gate through a
+series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stage integrates on the
+same capacitor after it, so no standing current flows in the cell's resistor and IS sits within a
+few millivolts of its return in every sample. The fast shaper keeps its fixed source: the same
+servo worked there in a wake-up run, but ngspice did not find its awake operating point, so IF
+still sits 0.1 to 0.8 V under its return and FAST is still settling at READY
+(`trigger_right_after_ready`). The first pulse after READY holds within 5% at tt and fast_hot but
+not yet at slow_cold (`wakeup_settled`). The failure notes in `doc/failures.rst` give the details.
+
+The trigger, noise and input-impedance benches carry the fast path alone (bias, preamplifier, fast
+shaper, discriminator), and the gain-code and linearity benches the slow path alone (bias,
+preamplifier, slow shaper, track-and-hold); the other copy of the preamplifier drains into a stand-in
+for its cell. The slow-path benches start with the servo in its wake mode, as the channel does, and
+raise FILT_H 90 ns before the charge.
 
 ### Drawn preamplifier
 
@@ -77,7 +86,9 @@ matched in LVS, 94,650 um², and its input impedance at 10 MHz on the extracted 
 ### Input window at both extremes
 
 From `make headroom` at slow_cold and at fast_hot (schematic), a 4.8 pC pulse at code 0 and a
-1.67 pC pulse at code 15, both full scale at the mirror output.
+1.67 pC pulse at code 15, both full scale at the mirror output. Recorded on the design up to commit
+fe63506, before the slow servo, which now holds IS near its return of about 1.9 V; not run again
+since.
 
 | Node | slow_cold, code 0 | slow_cold, code 15 | fast_hot, code 0 | fast_hot, code 15 |
 |---|---|---|---|---|
@@ -115,8 +126,10 @@ where many operating points are found only through ngspice's transient fallback.
 
 These runs are outside CI. Their results are kept here, failures too.
 
-**Power-up** (`make powerup`, tt, schematic with the extracted preamplifier). PD is held low and
-each supply ramps from 0 over 2 us, the other one 3.8 us later.
+**Power-up** (`make powerup`, tt, schematic with the extracted preamplifier; recorded on the design
+up to commit fe63506, with READY one clock after FILT_H and before the slow servo; not run again
+since). PD is
+held low and each supply ramps from 0 over 2 us, the other one 3.8 us later.
 
 | First supply | READY rises | READY before both supplies are up | 3.3 V controls high early | Triggers | VDDA when BIAS_OK rises |
 |---|---|---|---|---|---|
@@ -127,7 +140,8 @@ The VDDA monitor in the bias block holds BIAS_OK low until VDDA passes its risin
 sweep of the bias block put between 2.837 and 2.853 V at tt, slow_cold and fast_hot and over 8
 mismatch samples, with 46 to 52 mV of hysteresis. READY no longer rises during the ramp.
 
-**Gain code while awake** (`make codechange`, tt). The channel wakes at code 0, and G goes to 15
+**Gain code while awake** (`make codechange`, tt; recorded on the design up to commit fe63506,
+not run again since). The channel wakes at code 0, and G goes to 15
 while READY is high and a 160 fC pulse is held. The code reaches the analog side only 1.35 ns
 after PD goes high, never while READY is high. Only the three pulses trigger, the held pulse moves
 by 0.075 mV across the change and FAST by 0.7 mV, and a pulse after the change holds within 0.43%
@@ -140,9 +154,9 @@ Through a wake and a full-scale pulse, 150 of the 243 sg13_hv devices saw more t
 output stage. We accept the 3.6 V of the specified supply range on these gates and keep the list
 for the datasheet.
 
-**Overload** (`make overload`, tt, gain code 0). A 48 pC pulse, ten times full scale, arrives at
-0.3 us, and 160 fC pulses follow every microsecond, each held and compared with the same pulse in a
-run without the overload. IN falls to 0.66 V, the discriminator stays high for 0.98 us, and the
+**Overload** (`make overload`, tt, gain code 0; recorded on the design up to commit fe63506, not
+run again since). A 48 pC pulse, ten times full scale, arrives at 0.3 us, and 160 fC pulses follow
+every microsecond, each held and compared with the same pulse in a run without the overload. IN falls to 0.66 V, the discriminator stays high for 0.98 us, and the
 held 160 fC pulses come out 90%, 27%, 7.4% and 2.1% high at 1, 2, 3 and 4 us, then within 0.6%.
 The channel holds a 160 fC pulse within 5% again 3.7 us after the overload.
 
