@@ -6,7 +6,8 @@ Power of both supplies awake at gain codes 0 and 15, then asleep with the clock 
 
 * The gain code reaches the analog side only while READY is low, so code 15 is set during a short
 * sleep between two wakes.
-.param t_wake=0.2u t_rest=2.45u t_code=2.5u t_wake2=2.6u t_sleep=5.0u
+* The sleep edge at t_rest falls between clock edges: on a rising one the solver stopped
+.param t_wake=0.2u t_rest=2.42u t_code=2.5u t_wake2=2.6u t_sleep=5.0u
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
