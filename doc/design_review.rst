@@ -258,14 +258,15 @@ row says so and the item stands in ``signoff/pending``.
    * - 34
      - The wake of the slow cell needs about 1.1 us after the bias is up.
      - serious
-     - N_WAKE is 5: READY 1.45 us after the release, FILT_H 0.2 us before it; the wake-up row
-       allows 2 us.
+     - N_WAKE is 6: READY 1.65 us after the release, FILT_H 0.4 us before it, and RFB is shorted
+       until FILT_H so the slow amplifier follows VHALF through the wake; the wake-up row allows
+       2 us.
      - ``wakeup_time``, ``wakeup_settled``
    * - 35
-     - The track-and-hold left reset and started tracking at READY, so the kick of its switches
-       was still settling in OUTQ when the pulse came 0.1 us later: 15 to 20 mV of the 48% error
-       of the first wake-up run with the slow servo at tt.
+     - The track-and-hold left reset and started tracking at READY, so OUTQ was still 15 to 20 mV
+       under its tracking level when the pulse came 0.1 us later: most of the 48% error of the
+       first wake-up run with the slow servo at tt.
      - serious
-     - ARM_H and TRACK_H follow FILT_H, one gated clock before READY; HOLD still acts only once
+     - ARM_H and TRACK_H follow FILT_H, two gated clocks before READY; HOLD still acts only once
        READY is high.
      - ``wakeup_settled``, ``quiet_before_ready``

@@ -24,39 +24,39 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone (`make check`, every corner, 8 mismatch samples
-where a row has samples), unless the row says otherwise. The preamplifier is simulated from its
-extracted layout (capacitance only) in every channel bench; every other block is simulated from its
-schematic with estimated wire loads.
+Figures from the whole sign-off of a clean clone of commit fe5e88b (`make check`, every corner, 8
+mismatch samples where a row has samples), unless the row says otherwise; the clean-clone run of
+commit 779ff54 before it gave the same figures but for the power bench, which stopped there at
+slow_cold and 85 C where its sleep edge fell on a clock edge. Both ended SIGNOFF PASS for the
+preamplifier. The preamplifier is simulated from its extracted layout (capacitance only) in every
+channel bench; every other block is simulated from its schematic with estimated wire loads.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in all 24 runs | trigger, every corner, 8 samples | met |
-| threshold_over_noise | 5 sigma | 22.2 sigma worst (fast_hot), 22.2 to 29.1 | trigger, every corner, 8 samples | met |
-| fast_enc | 2 fC | 1.10 fC at tt and 27 C, 1.23 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
-| input_impedance | 500 ohm | 202 ohm at tt and 27 C, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
-| gain_code_linearity | 2% | 1.26% worst at tt, 0.96% at slow_cold, 3.83% at fast_hot; one tt sample gave no value | gaincode, every corner, 8 samples | open |
-| slow_nonlinearity | 2% FS | 0.57% FS at tt, 1.01% FS worst (fast_hot) | linearity, every corner | met |
-| wakeup_time | 2 us | 1.25 us at every corner (READY 1.05 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 25.1% at tt, 35.8% at fast_hot, 104.9% at slow_cold | wakeup, every corner | open |
+| threshold_over_noise | 5 sigma | 21.9 sigma worst (fast_hot), 21.9 to 31.6 | trigger, every corner, 8 samples | met |
+| fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.23 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
+| input_impedance | 500 ohm | 197 to 210 ohm at tt, 228 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
+| gain_code_linearity | 2% | 0.24 to 0.42% at tt, 0.31 to 0.50% at slow_cold, 0.24 to 0.30% at fast_hot | gaincode, every corner, 8 samples | met |
+| slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
+| wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
+| wakeup_settled | 5% | 3.1% at tt, 4.7% at fast_hot, 9.9% at slow_cold | wakeup, every corner | open |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
 | trigger_right_after_ready (own row) | 1 pulse | 0 at every corner | wakeup, every corner | open |
-| power_active | 5 mW | 3.47 mW (code 15), 2.53 mW at code 0 | power, tt | met |
-| power_down_current | 2 uA | 1.21 uA at tt and 85 C, 1.68 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
-| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.88 at tt) | channel, every corner | met |
-| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.9, 64.5 and 83.0 deg at tt; worst 59.8 (slow amplifier, fast_hot) | stability, every corner | met |
+| power_active | 5 mW | 3.60 mW (code 15), 2.65 mW at code 0 | power, tt | met |
+| power_down_current | 2 uA | 1.32 uA at tt and 85 C, 1.80 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
+| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.87 at tt) | channel, every corner | met |
+| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.9, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
 | preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
 | model_agreement, logic rows | | not built yet | | open |
 
-The input loop's margin at fast_hot printed as 416.5 deg in that run, a turn too high; the
-measurement now takes it within one turn, and `signoff sim signoff/channel.toml stability --corner
-fast_hot` gives 56.5 deg. The stretch rows gate nothing: ENC reaches
-0.99 to 1.23 fC against the stretch 1 fC, and the wake-up 1.25 us against 1 us. Every figure in the
-table is from the whole sign-off of a clean clone of the commit that added the DC iteration limit,
-which ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel.
+The stretch rows gate nothing: ENC reaches 0.99 to 1.23 fC against the stretch 1 fC, and the
+wake-up 1.85 us against 1 us. IS sits within -2.3 to +5.2 mV of its return at codes 0 and 15 in
+every sample and IF 0.13 to 0.79 V under its own (gaincode and trigger benches of the same run). The gain-code bench gave a value in all 24 runs
+in both of these runs; in the clean-clone run of commit 20a3534 one run at slow_cold lost its
+operating point at one gain code (`operating_point`).
 
-The stretch rows are printed by every run and gate nothing. Rows marked open are listed, with their
-reasons, in `signoff/pending`.
+Rows marked open are listed, with their reasons, in `signoff/pending`.
 
 The slow shaper's RC cell is set by a DC servo: a wake stage drives the source's gate through a
 series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stage integrates on the
@@ -109,18 +109,27 @@ fast_hot and code 15 the slow copy leaves saturation at the full-scale peak, bec
 
 ### CPU time
 
-The same whole sign-off took 46 minutes on 8 cores and 333 CPU-minutes (user time of `.ci/run`,
-the build included), against the 150 CPU-minutes that the project allows itself; the item is
-open. Most of it is the gain-code bench, 16 fresh transients of the front end for each of 24 runs,
-where many operating points are found only through ngspice's transient fallback.
+The clean-clone run of commit fe5e88b took 29 minutes on 8 cores and 202 CPU-minutes (user time of
+`.ci/run` by `/usr/bin/time`, the build included), against the 150 CPU-minutes that the project
+allows itself; the item is open. The minutes of each bench are the wall times of its runs, each a
+single-threaded ngspice on its own core, summed from the run folders of that sign-off.
 
-| Bench | Runs in a whole sign-off |
-|---|---|
-| trigger | 24 (3 corners, 8 samples), and 24 more for the planted fault |
-| gaincode | 24 (3 corners, 8 samples) |
-| enc, zin | 9 each (3 corners, 3 temperatures) |
-| power | 4 |
-| channel, wakeup, linearity, stability | 3 each |
+| Bench | Runs in a whole sign-off | Minutes | Minutes a run |
+|---|---|---|---|
+| gaincode | 24 (3 corners, 8 samples) | 77.5 | 3.2 |
+| power | 4 | 40.6 | 10.2 |
+| trigger | 24 (3 corners, 8 samples) | 24.8 | 1.0 |
+| wakeup | 3 | 23.2 | 7.7 |
+| channel | 3 | 15.0 | 5.0 |
+| trigger under the planted fault | 24 | 12.7 | 0.5 |
+| enc | 9 (3 corners, 3 temperatures) | 8.3 | 0.9 |
+| linearity | 3 | 4.8 | 1.6 |
+| zin | 9 (3 corners, 3 temperatures) | 1.7 | 0.2 |
+| stability | 3 | 1.3 | 0.4 |
+
+The gain-code bench now carries the slow path alone and the trigger bench the fast path alone; the
+power, wake-up and channel benches are over the 3 minutes a run that the plan allows and are next
+to cut (the power bench runs 15 us at a largest step of 0.5 ns).
 
 ## Recorded runs
 
