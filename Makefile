@@ -41,7 +41,7 @@ build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/preamp.gds build/layout/preamp.spice
+layout: build/layout/preamp.gds build/layout/preamp.spice build/layout/preamp_pex.spice
 
 build/layout/preamp.gds: layout/preamp.tcl layout/finish.py
 	@mkdir -p build/layout
@@ -53,6 +53,12 @@ build/layout/preamp.gds: layout/preamp.tcl layout/finish.py
 build/layout/preamp.spice: build/cells/preamp.spice
 	@mkdir -p build/layout
 	grep -v -i ' cparasitic ' $< > $@
+
+# The channel benches simulate the extraction with each group of parallel units as one instance:
+# the same circuit in 106 devices instead of 315, which more than halves their time
+build/layout/preamp_pex.spice: build/layout/preamp.gds build/layout/preamp.spice layout/merge.py
+	signoff extract signoff/preamp.toml preamp
+	python3 layout/merge.py build/extracted/preamp.spice $@
 
 doc/preamp_layout.png: build/layout/preamp.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
