@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange overload crossings layout preamp-signoff
+.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange overload supplystep crossings layout preamp-signoff
 
 all: cells loops logic layout
 
@@ -115,6 +115,9 @@ codechange: all
 
 overload: all
 	signoff sim benches/records.toml overload --corner tt
+
+supplystep: all
+	signoff sim benches/records.toml supplystep --corner tt
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import events, fits, loop, noise, scenario
-from measure import bench_channel, bench_overload, bench_stability, bench_trigger, bench_wakeup
+from measure import bench_channel, bench_overload, bench_stability, bench_supplystep, bench_trigger, bench_wakeup
 from measure.wave import MeasureError, emit, load, load_complex
 
 
@@ -338,3 +338,92 @@ def test_overload_without_recovery_or_hold_fails():
         bench_overload.evaluate(overload_data([0.0] * 9 + [0.2]), reference)
     with pytest.raises(MeasureError, match="no hold"):
         bench_overload.evaluate(overload_data([0] * 10, skip_hold=9), reference)
+
+
+# SUPPLY STEP
+
+def supplystep_data(up_fast=-0.004, down_fast=0.012, held_shift=0.0003, second_mv=30.6, trig_on_down=False,
+                    up_at=4.2e-6, down_at=7.0e-6):
+    t = np.arange(0, 8.05e-6, 1e-9)
+    charges = [3.2e-6, 6.0e-6]
+    ramp = lambda at, length: np.clip((t - at) / length, 0, 1)
+    vdda = 3.3 + 0.01 * (ramp(up_at, 10e-9) - ramp(down_at, 10e-9))
+    pd = np.where(t < 0.3e-6, 1.2, 0.0)
+    ready = np.where(t >= 1.95e-6, 1.2, 0.0)
+    trig_times = [(c + 20e-9, c + 80e-9) for c in charges]
+    if trig_on_down:
+        trig_times.append((down_at + 50e-9, down_at + 70e-9))
+    _, trig = square(trig_times, stop=8.05e-6)
+    holds = [(2.6e-6, 3.0e-6), (3.3e-6, 5.2e-6), (5.4e-6, 5.8e-6), (6.1e-6, 8.0e-6)]
+    _, hold = square(holds, stop=8.05e-6)
+
+    # Held pulses of 30 and second_mv mV after a -4 mV pedestal, drooping by 0.2 mV/us, and a shift of
+    # the first across the up step
+    outq = np.full_like(t, 1.6)
+    for (start, end), amplitude in zip(holds[1::2], (0.03, second_mv * 1e-3)):
+        outq[(t > start - 50e-9) & (t < end)] += amplitude
+    for start, end in holds:
+        outq[(t > start) & (t < end)] -= 0.004
+    outq[(t > up_at + 50e-9) & (t < holds[1][1])] += held_shift
+    for start, end in holds[1::2]:
+        inside = (t > start) & (t < end)
+        outq[inside] -= 0.2e-3 * (t[inside] - start) / 1e-6
+
+    # FAST drifts up by 10 mV/us, with a bump 50 ns after each step
+    bump = lambda at, height: height * np.exp(-((t - at - 50e-9) / 20e-9) ** 2)
+    fast = 1.19 + 0.01 * t / 1e-6 + bump(up_at, up_fast) + bump(down_at, down_fast)
+    slow = ramp(up_at, 0.9e-6) - ramp(down_at, 0.9e-6)
+    anode_in = 2.5 + 0.001 * (ramp(up_at, 50e-9) - ramp(down_at, 50e-9)) + 0.007 * slow
+    gate = 1.0 + 0.009 * slow
+    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    return {"pd": (t, pd), "trig": (t, trig), "ready": (t, ready), "outq": (t, outq), "hold": (t, hold),
+            "fast": (t, fast), "vth": (t, np.full_like(t, 1.29)), "disc": (t, trig * 3.3 / 1.2), "in": (t, anode_in),
+            "gate": (t, gate), "vdda": (t, vdda), "q_first": (t, monitor(charges[0])),
+            "q_second": (t, monitor(charges[1]))}
+
+
+def test_supplystep_known_answers():
+    figures = bench_supplystep.evaluate(supplystep_data())
+    assert figures["up_fast_margin_mv"] == pytest.approx(100.0 - 31.7, abs=0.1)
+    assert figures["down_fast_margin_mv"] == pytest.approx(100.0 - 59.7, abs=0.1)
+    assert figures["up_fast_peak_mv"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["up_fast_of_margin_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["down_fast_peak_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["down_fast_of_margin_pct"] == pytest.approx(12.0 / 40.3 * 100, abs=0.3)
+    assert figures["down_fast_under_threshold_mv"] == pytest.approx(100.0 - 70.5 - 12.0, abs=0.1)
+    assert figures["up_held_shift_mv"] == pytest.approx(0.3, abs=0.01)
+    assert figures["up_held_shift_pct"] == pytest.approx(1.0, abs=0.05)
+    assert figures["down_held_shift_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["up_in_early_mv"] == pytest.approx(1.0 + 7.0 * 55 / 900, abs=0.01)
+    assert figures["up_in_shift_mv"] == pytest.approx(8.0, abs=0.01)
+    assert figures["down_gate_shift_mv"] == pytest.approx(-9.0, abs=0.01)
+    assert figures["amp_first_mv"] == pytest.approx(30.0 - 0.2 * 0.35, abs=0.01)
+    assert figures["second_vs_first_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["pulse_triggers"] == 2
+    assert figures["stray_triggers"] == figures["up_trig"] == figures["down_trig"] == 0
+
+
+def test_supplystep_trigger_counted_at_its_own_step():
+    figures = bench_supplystep.evaluate(supplystep_data(trig_on_down=True, up_fast=0.012, down_fast=-0.004))
+    assert (figures["up_trig"], figures["down_trig"], figures["stray_triggers"]) == (0, 1, 1)
+    assert figures["down_disc"] == 1
+    assert figures["up_fast_peak_mv"] == pytest.approx(12.0, abs=0.05)
+    assert figures["down_fast_of_margin_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_supplystep_refuses_a_missing_or_misplaced_step():
+    data = supplystep_data()
+    t = data["vdda"][0]
+    data["vdda"] = (t, np.full_like(t, 3.3))
+    with pytest.raises(MeasureError, match="no step"):
+        bench_supplystep.evaluate(data)
+    with pytest.raises(MeasureError, match="settled hold"):
+        bench_supplystep.evaluate(supplystep_data(up_at=4.5e-6))
+    with pytest.raises(MeasureError, match="order"):
+        bench_supplystep.evaluate(supplystep_data(up_at=6.5e-6))
+
+
+def test_supplystep_without_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="missing"):
+        bench_supplystep.main()
