@@ -18,13 +18,15 @@ XRIG IN PDS CLKS LOW LOW LOW LOW LOW TRIG READY OUTQ VDDA VDDD rig
 
 .options method=gear reltol=1e-4
 .control
-save v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.bias_en_h) v(xrig.xch.bias_ok) v(xrig.xch.arm_h) v(xrig.xch.track_h)
-tran 1n 10u 0 2n
-wrdata powerup_analog_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok)
+* A largest step of 0.5 ns: with 2 ns the logic-first run stopped at the first gated clock edge
+* with a timestep too small
+save v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok) v(xrig.xch.filt_h) v(xrig.xch.g_h0) v(xrig.xch.g_h1) v(xrig.xch.g_h2) v(xrig.xch.g_h3)
+tran 1n 10u 0 0.5n
+wrdata powerup_analog_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok) v(xrig.xch.filt_h) v(xrig.xch.g_h0) v(xrig.xch.g_h1) v(xrig.xch.g_h2) v(xrig.xch.g_h3)
 alterparam t_analog = 4u
 alterparam t_logic = 0.2u
 reset
-tran 1n 10u 0 2n
-wrdata powerup_logic_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok)
+tran 1n 10u 0 0.5n
+wrdata powerup_logic_first.txt v(vdda) v(vddd) v(trig) v(ready) v(xrig.xch.arm_h) v(xrig.xch.track_h) v(xrig.xch.bias_ok) v(xrig.xch.filt_h) v(xrig.xch.g_h0) v(xrig.xch.g_h1) v(xrig.xch.g_h2) v(xrig.xch.g_h3)
 .endc
 .end

@@ -6,7 +6,8 @@ import numpy as np
 from measure import events, scenario
 from measure.wave import emit, load
 
-NAMES = ["vdda", "vddd", "trig", "ready", "arm_h", "track_h", "bias_ok"]
+NAMES = ["vdda", "vddd", "trig", "ready", "arm_h", "track_h", "bias_ok", "filt_h", "g_h0", "g_h1", "g_h2", "g_h3"]
+CONTROLS = ("arm_h", "track_h", "filt_h", "g_h0", "g_h1", "g_h2", "g_h3")
 SUPPLY_UP = 0.95
 
 
@@ -19,7 +20,7 @@ def evaluate(data):
     early_ready = int(np.count_nonzero(ready_rises < both_up))
     # A control on the 3.3 V side that is high before both supplies are up is unsafe
     early_controls = sum(int(np.any(data[k][1][t < both_up] > vdda[t < both_up] / 2 + 0.1))
-                         for k in ("arm_h", "track_h"))
+                         for k in CONTROLS)
     bias_ok_rises = events.crossings(t, data["bias_ok"][1], logic, "rise")
     return {
         "ready_rises": ready_rises.size,
