@@ -16,7 +16,7 @@ XFE IN GS GS GS GS HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
 .control
-save v(in) v(xfe.xfe.xpre.x) v(xfe.xfe.xpre.y) v(xfe.xfe.xpre.d1) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.slow) v(outq) v(xfe.xfe.xpre.cu)
+save v(in) v(xfe.xfe.xpre.x) v(xfe.xfe.xpre.y) v(xfe.xfe.xpre.d1) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.slow) v(outq) v(xfe.xfe.xpre.cu) v(xfe.xfe.xsf.ndc) v(xfe.xfe.xss.ndc)
 foreach code 0 15
   if $code = 15
     alterparam code_bits = 1
@@ -31,7 +31,9 @@ foreach code 0 15
   meas tran code{$code}_copy_drain_min_v min v(xfe.xfe.xpre.cu) from=0.15u to=0.7u
   meas tran code{$code}_d1_max_v max v(xfe.xfe.xpre.d1) from=0.15u to=0.7u
   meas tran code{$code}_if_rest_v find v(xfe.xfe.if) at=0.15u
+  meas tran code{$code}_if_return_v find v(xfe.xfe.xsf.ndc) at=0.15u
   meas tran code{$code}_is_rest_v find v(xfe.xfe.is) at=0.15u
+  meas tran code{$code}_is_return_v find v(xfe.xfe.xss.ndc) at=0.15u
   meas tran code{$code}_is_min_v min v(xfe.xfe.is) from=0.15u to=0.7u
   meas tran code{$code}_slow_max_v max v(xfe.xfe.slow) from=0.15u to=0.7u
   meas tran code{$code}_outq_max_v max v(outq) from=0.15u to=0.7u

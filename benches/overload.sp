@@ -32,10 +32,13 @@ XFE IN LOW LOW LOW LOW HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
 .control
-save v(tracks) v(outq) v(xfe.xfe.fast) v(xfe.xfe.slow) v(disc) v(in)
+save v(tracks) v(outq) v(xfe.xfe.fast) v(xfe.xfe.slow) v(disc) v(in) v(xfe.xfe.is) v(xfe.xfe.xss.ndc)
 tran 0.5n 10.8u 0 1n
 wrdata overload.txt v(tracks) v(outq) v(disc) v(in)
+wrdata overload_nodes.txt v(xfe.xfe.is) v(xfe.xfe.xss.ndc) v(xfe.xfe.slow) v(xfe.xfe.fast)
 meas tran in_min_v min v(in) from=0.2u to=1u
+meas tran is_rest_v find v(xfe.xfe.is) at=0.25u
+meas tran is_return_v find v(xfe.xfe.xss.ndc) at=0.25u
 alterparam over=0
 reset
 tran 0.5n 10.8u 0 1n
