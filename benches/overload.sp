@@ -28,7 +28,7 @@ XT7 IN anode q=160f t0=7u
 XT8 IN anode q=160f t0=8u
 XT9 IN anode q=160f t0=9u
 XT10 IN anode q=160f t0=10u
-XFE IN LOW LOW LOW LOW HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
+XFE IN LOW LOW LOW LOW HIGH HIGH HIGH TRACKS DISC OUTQ VDDA VDDD rig_fe
 
 .options method=gear reltol=1e-4
 .control

@@ -52,7 +52,7 @@ XLREADY READY VDDD 0 load
 
 * FRONT-END RIG
 * The analog front end alone with its 3.3 V controls set through level shifters
-.subckt rig_fe IN GS0 GS1 GS2 GS3 ENS ARMS TRACKS DISC_H OUTQ VDDA VDDD
+.subckt rig_fe IN GS0 GS1 GS2 GS3 ENS ARMS FILS TRACKS DISC_H OUTQ VDDA VDDD
 VREF0 VREF0 0 1.2
 RREF VREF0 VREF 1k
 VTH0 VTH0 0 {vth_set}
@@ -63,7 +63,7 @@ XC2 GS2 G_H2 VDDD VDDA 0 ctl
 XC3 GS3 G_H3 VDDD VDDA 0 ctl
 XCEN ENS BIAS_EN_H VDDD VDDA 0 ctl
 XCARM ARMS ARM_H VDDD VDDA 0 ctl
-XCFILT ARMS FILT_H VDDD VDDA 0 ctl
+XCFILT FILS FILT_H VDDD VDDA 0 ctl
 XCTRK TRACKS TRACK_H VDDD VDDA 0 ctl
 XFE IN VTH VREF G_H0 G_H1 G_H2 G_H3 BIAS_EN_H FILT_H ARM_H TRACK_H DISC_H BIAS_OK_H OUTQ VDDA 0 frontend
 XLD DISC_H DISC VDDD 0 lvldn
