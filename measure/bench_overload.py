@@ -6,7 +6,8 @@ import numpy as np
 from measure import events, scenario
 from measure.wave import MeasureError, emit, load
 
-PULSES = np.arange(1, 11) * 1e-6
+TEST_START = 3e-6         # t_test of the deck
+PULSES = TEST_START + np.arange(1, 11) * 1e-6
 WITHIN = 0.05
 
 
@@ -18,7 +19,7 @@ def held_amplitudes(data):
     for arrival in PULSES:
         after = edges[edges > arrival]
         if after.size == 0:
-            raise MeasureError(f"no hold after the pulse at {arrival * 1e6:.0f} us")
+            raise MeasureError(f"no hold after the pulse at {arrival * 1e6:.1f} us")
         amplitudes.append(scenario.held_amplitude(t, data["outq"][1], arrival, float(after[0])))
     return np.array(amplitudes)
 
@@ -37,10 +38,10 @@ def evaluate(overloaded, reference):
     level = scenario.logic_level(t, overloaded["track"][1])
     # the overload's arrival is where IN reaches its lowest level, before the first test pulse
     t_in, v_in = overloaded["in"]
-    early = t_in < PULSES[0] - 0.1e-6
+    early = (t_in > TEST_START) & (t_in < PULSES[0] - 0.1e-6)
     arrival = float(t_in[early][np.argmin(v_in[early])])
     figures = {"recovered_us": (recovered - arrival) * 1e6,
-               "disc_high_us": float(np.sum(np.diff(t)[disc[:-1] > level])) * 1e6}
+               "disc_high_us": float(np.sum(np.diff(t)[(disc[:-1] > level) & (t[:-1] > TEST_START)])) * 1e6}
     for k, value in enumerate(error, 1):
         figures[f"error_{k}us_pct"] = value * 100
     return figures
