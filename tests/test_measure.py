@@ -312,14 +312,15 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
 # OVERLOAD
 
 def overload_data(errors, skip_hold=None):
-    t = np.arange(0, 10.8e-6, 1e-9)
+    stop = bench_overload.TEST_START + 10.8e-6
+    t = np.arange(0, stop, 1e-9)
     windows = [(p + 100e-9, p + 500e-9) for k, p in enumerate(bench_overload.PULSES) if k != skip_hold]
-    _, hold = square(windows, stop=10.8e-6)
+    _, hold = square(windows, stop=stop)
     track = 1.2 - hold
     outq = np.full_like(t, 1.6)
     for pulse, error in zip(bench_overload.PULSES, errors):
         outq[(t > pulse + 50e-9) & (t < pulse + 500e-9)] += 0.03 * (1 + error)
-    anode_in = 2.5 - 1.8 * np.exp(-((t - 0.3e-6) / 50e-9) ** 2)
+    anode_in = 2.5 - 1.8 * np.exp(-((t - bench_overload.TEST_START - 0.3e-6) / 50e-9) ** 2)
     return {"track": (t, track), "outq": (t, outq), "disc": (t, np.zeros_like(t)), "in": (t, anode_in)}
 
 
