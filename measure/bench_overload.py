@@ -40,8 +40,10 @@ def evaluate(overloaded, reference):
     t_in, v_in = overloaded["in"]
     early = (t_in > TEST_START) & (t_in < PULSES[0] - 0.1e-6)
     arrival = float(t_in[early][np.argmin(v_in[early])])
+    # the discriminator's time high from the overload up to the first test pulse, which fires it too
+    window = (t[:-1] > TEST_START) & (t[:-1] < PULSES[0])
     figures = {"recovered_us": (recovered - arrival) * 1e6,
-               "disc_high_us": float(np.sum(np.diff(t)[(disc[:-1] > level) & (t[:-1] > TEST_START)])) * 1e6}
+               "disc_high_us": float(np.sum(np.diff(t)[(disc[:-1] > level) & window])) * 1e6}
     for k, value in enumerate(error, 1):
         figures[f"error_{k}us_pct"] = value * 100
     return figures
