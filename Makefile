@@ -13,9 +13,9 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops typical test check signoff clean powerup overstress headroom codechange overload supplystep crossings layout preamp-signoff
+.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep crossings layout preamp-signoff
 
-all: cells loops logic layout
+all: cells loops logic layout pex
 
 include rtl/logic.mk
 
@@ -41,7 +41,9 @@ build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/preamp.gds build/layout/preamp.spice build/layout/preamp_pex.spice
+layout: build/layout/preamp.gds build/layout/preamp.spice
+
+pex: build/layout/preamp_pex.spice
 
 build/layout/preamp.gds: layout/preamp.tcl layout/finish.py
 	@mkdir -p build/layout
@@ -55,7 +57,7 @@ build/layout/preamp.spice: build/cells/preamp.spice
 	grep -v -i ' cparasitic ' $< > $@
 
 # The channel benches simulate the extraction with each group of parallel units as one instance:
-# the same circuit in 106 devices instead of 315, which more than halves their time
+# the same circuit in 107 devices instead of 316, which more than halves their time
 build/layout/preamp_pex.spice: build/layout/preamp.gds build/layout/preamp.spice layout/merge.py
 	signoff extract signoff/preamp.toml preamp
 	python3 layout/merge.py build/extracted/preamp.spice $@

@@ -553,3 +553,9 @@ C {lab_pin.sym} 1240 8320 0 0 {name=l374 sig_type=std_logic lab=BIAS_EN_H}
 C {lab_pin.sym} 1280 8290 0 1 {name=l375 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1280 8320 0 1 {name=l376 sig_type=std_logic lab=VDDA}
 T {cascode gate to VDDA in sleep; the NMOS gain switch alone stops a threshold short of it} 1220 8380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 8640 0 0 {name=MBYPN w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {lab_pin.sym} 20 8610 0 1 {name=l377 sig_type=std_logic lab=VBC}
+C {lab_pin.sym} -20 8640 0 0 {name=l378 sig_type=std_logic lab=FILTB}
+C {lab_pin.sym} 20 8670 0 1 {name=l379 sig_type=std_logic lab=VBCF}
+C {lab_pin.sym} 20 8640 0 1 {name=l380 sig_type=std_logic lab=VSSA}
+T {with MBYP3, passes the cascode line at about 0.95 V, which the PMOS alone cannot at slow_cold} -40 8700 0 0 0.2 0.2 {}

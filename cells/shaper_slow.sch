@@ -43,10 +43,10 @@ C {lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1700 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 T {reference diode at 25 uA, the size of MPS: 1:1, so its noise counts once; the other PB mirrors keep their current density} 1640 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 840 320 0 0 {name=CF w=35u l=35u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 840 320 0 0 {name=CF w=25u l=25u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 840 290 3 0 {name=l27 sig_type=std_logic lab=PX}
 C {lab_pin.sym} 840 350 1 0 {name=l28 sig_type=std_logic lab=VDDA}
-T {servo integrator to VDDA, so a drift of PB does not reach PG; the wake stage slews it from the sleep level in about 0.2 us; about 1.8 pF: PI zero at RP*CF = 115 ns, hold loop about 2 us} 800 380 0 0 0.2 0.2 {}
+T {servo integrator to VDDA, so a drift of PB does not reach PG; the wake stage slews it from the sleep level in about 0.1 us; about 0.94 pF: PI zero at RP*CF = 60 ns, so the wake loop has settled at FILT_H at slow_cold; hold loop about 1 us} 800 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 320 0 0 {name=MPS w=10u l=4u ng=5 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 1280 350 0 1 {name=l29 sig_type=std_logic lab=IS}
 C {lab_pin.sym} 1240 320 0 0 {name=l30 sig_type=std_logic lab=PG}

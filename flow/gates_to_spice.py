@@ -310,7 +310,7 @@ class Namer:
         return name
 
 
-def convert(verilog_text, cell_pins, cell_outputs=None, top=None, supplies=("VDD", "VSS")):
+def convert(verilog_text, cell_pins, cell_outputs=None, top=None, supplies=("VDD", "VSS"), wire_load=None):
     cell_outputs = cell_outputs or {}
     module = parse_module(verilog_text, top)
     ports = []
@@ -406,6 +406,12 @@ def convert(verilog_text, cell_pins, cell_outputs=None, top=None, supplies=("VDD
         cell, pin_in, pin_out = BUFFER_CELL
         emit(cell, "port_buffer_%d" % index, {pin_in: source, pin_out: target}, None)
 
+    # WIRE LOADS
+    if wire_load:
+        wired = sorted({node for line in lines[1:] for node in line.split()[1:-1]} - set(supplies))
+        for index, net in enumerate(wired):
+            lines.append("CW%d %s %s %s" % (index, net, supplies[1], wire_load))
+
     lines.append(".ends %s" % module["name"])
     return "\n".join(lines) + "\n"
 
@@ -418,6 +424,7 @@ def main(argv=None):
     arguments.add_argument("--top", help="module to convert when the file holds several")
     arguments.add_argument("--cell-spice", default=DEFAULT_CELL_SPICE, help="SPICE library of the cells")
     arguments.add_argument("--cell-verilog", default=DEFAULT_CELL_VERILOG, help="Verilog models for pin directions")
+    arguments.add_argument("--wire-load", help="capacitance from every net to the ground supply, such as 1f")
     options = arguments.parse_args(argv)
     try:
         try:
@@ -425,7 +432,7 @@ def main(argv=None):
         except OSError as error:
             raise ConversionError("cannot read %s: %s" % (options.netlist, error.strerror))
         spice = convert(text, read_cell_pins(options.cell_spice), read_cell_outputs(options.cell_verilog),
-                        options.top)
+                        options.top, wire_load=options.wire_load)
     except ConversionError as error:
         sys.stderr.write("gates_to_spice: error: %s: %s\n" % (options.netlist, error))
         return 1

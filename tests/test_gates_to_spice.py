@@ -57,6 +57,25 @@ def test_small_netlist(cells):
     ]
 
 
+def test_wire_load_on_every_net(cells):
+    netlist = """
+    module top(a, b, y);
+      input a; input b; output y;
+      wire m;
+      sg13g2_nand2_1 g1 (.A(a), .B(b), .Y(m));
+      sg13g2_inv_1 g2 (.Y(y), .A(m));
+    endmodule
+    """
+    lines = gates_to_spice.convert(netlist, cells, OUTPUTS, wire_load="1f").splitlines()
+    assert lines[-5:] == [
+        "CW0 a VSS 1f",
+        "CW1 b VSS 1f",
+        "CW2 m VSS 1f",
+        "CW3 y VSS 1f",
+        ".ends top",
+    ]
+
+
 def test_continuation_line_sets_pin_order(cells):
     assert cells["sg13g2_dfrbp_1"] == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 

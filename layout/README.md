@@ -46,7 +46,7 @@ From `signoff run signoff/preamp.toml` on the drawn preamplifier:
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | 0 errors |
-| LVS | 97 devices and 12 ports match |
+| LVS | 102 devices and 12 ports match |
 | Area | 94,650 um² |
 
 Input impedance at 10 MHz (`preamp_zin` bench, extracted, capacitance only), larger of gain codes
