@@ -124,10 +124,12 @@ supplystep: all
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger
 
-# Every bench at every crossing, one after the other, each run's output in build/crossings
+# Every bench at every crossing, one after the other, each run's output in build/crossings.
+# A run that fails is printed and fails the target once all have run.
 crossings: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1; \
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.txt 2>&1 \
+			|| status=1; \
 		grep -v '^Not a sign-off' build/crossings/$$bench.$$corner.txt; \
-	done; done
+	done; done; exit $$status

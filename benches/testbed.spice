@@ -8,9 +8,12 @@ BQ IN 0 I = {q/(sigma*2.50662827)}*v(MON)
 .ends
 
 * LOGIC DRIVE
-* Bench logic enters through a kit buffer, so the channel sees real edges
+* A pin driver of 300 ohm into 5 fF behind the bench's 1 ns edges. With a kit buffer here the
+* whole-channel benches stopped at clock edges with 'timestep too small', most often naming the
+* buffers' own nodes.
 .subckt drive SRC OUT VDDD VSSD
-XBUF OUT SRC VDDD VSSD sg13g2_buf_1
+RDRV SRC OUT 300
+CDRV OUT VSSD 5f
 .ends
 
 * LOGIC LOAD
@@ -30,8 +33,8 @@ XLUP LOW OUT_H VDDD VDDA VSS lvlup
 .param hold_delay=100n
 
 * CHANNEL RIG
-* References through 1 kohm, logic through kit buffers, OUTQ into 5 pF, TRIG and READY into
-* kit inverters. Sources named *S are the ideal bench levels ahead of the buffers.
+* References through 1 kohm, logic through pin drivers, OUTQ into 5 pF, TRIG and READY into
+* kit inverters. Sources named *S are the ideal bench levels ahead of the drivers.
 .subckt rig IN PDS CLKS HOLDS GS0 GS1 GS2 GS3 TRIG READY OUTQ VDDA VDDD
 VREF0 VREF0 0 1.2
 RREF VREF0 VREF 1k

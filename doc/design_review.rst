@@ -201,7 +201,8 @@ row says so and the item stands in ``signoff/pending``.
      - A VDDA step reaches IN through the detector capacitance.
      - serious
      - M2's gate line is filtered toward VSSA (200 kohm, 2 pF) and bypassed during the wake.
-     - supply-step run, not made yet (open item ``supply_step``)
+     - supply-step run (``make supplystep``, README): a 10 mV rise takes 75% of FAST's margin to
+       VTH through the 0.4 us filter, with no trigger, so the item ``supply_step`` stays open
    * - 25
      - The trigger bench divided one die's baseline margin by another die's noise.
      - serious
@@ -270,3 +271,17 @@ row says so and the item stands in ``signoff/pending``.
      - ARM_H and TRACK_H follow FILT_H, two gated clocks before READY; HOLD still acts only once
        READY is high.
      - ``wakeup_settled``, ``quiet_before_ready``
+   * - 36
+     - At slow_cold the slow servo's wake stage still drove about 0.2 uA through RP at FILT_H, so
+       PG fell by 4 mV at the handover and the cell drifted through the first pulse after READY
+       (9.4% in the wake-up bench).
+     - serious
+     - CF is halved to 0.94 pF (PI zero at 60 ns); the error at FILT_H is under 2 mV at the three
+       corners.
+     - ``wakeup_settled``
+   * - 37
+     - The bypass of the cascode line's filter was a PMOS, which does not pass the 0.95 V line at
+       slow_cold, so VBCF settled through 200 kohm for about a microsecond after the wake.
+     - minor
+     - An NMOS on FILTB in parallel.
+     - preamplifier LVS, ``wakeup_settled`` at slow_cold
