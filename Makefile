@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep crossings layout preamp-signoff
+.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples crossings layout preamp-signoff
 
 all: cells loops logic layout pex
 
@@ -120,6 +120,10 @@ overload: all
 
 supplystep: all
 	signoff sim benches/records.toml supplystep --corner tt
+
+# The wake-up bench in each of 8 mismatch samples at the three corners
+wakeup-samples: all
+	signoff sim benches/records.toml wakeup --corner tt,slow_cold,fast_hot
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger
