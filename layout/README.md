@@ -21,8 +21,11 @@ From the bottom up, the rows are:
   the three MIM filter capacitors at the top.
 
 Every row sits in a guard ring (N+ taps for PMOS, P+ taps for NMOS and resistors). M2 and
-the replica device have rings and wells of their own, tied to X and VR. Every unit is a separate instance,
-so the extracted netlist gives each its own mismatch draw.
+the replica device have rings and wells of their own, tied to X and VR. Every unit is a separate
+instance, so the extraction gives each its own mismatch draw. The channel benches use
+`build/layout/preamp_pex.spice`, where `merge.py` turns each group of parallel units into one
+instance with its unit count; the kit scales that instance's threshold and mobility spread by
+1/sqrt(m), so each group keeps the spread of its units taken together.
 
 Drains, sources and ring taps go down on Metal2 into the channel of Metal3 tracks under their row,
 and gates and resistor heads go up into the channel over it. A net that meets more than one channel
