@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples crossings layout preamp-signoff
+.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples mismatch crossings layout preamp-signoff
 
 all: cells loops logic layout pex
 
@@ -120,6 +120,10 @@ overload: all
 
 supplystep: all
 	signoff sim benches/records.toml supplystep --corner tt
+
+# 200 mismatch samples at tt of the trigger and gain-code benches
+mismatch: all
+	signoff sim signoff/channel.toml trigger gaincode --corner tt --samples 200
 
 # The wake-up bench in each of 8 mismatch samples at the three corners
 wakeup-samples: all

@@ -24,37 +24,39 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit fe5e88b (`make check`, every corner, 8
-mismatch samples where a row has samples), unless the row says otherwise; the clean-clone run of
-commit 779ff54 before it gave the same figures but for the power bench, which stopped there at
-slow_cold and 85 C where its sleep edge fell on a clock edge. Both ended SIGNOFF PASS for the
-preamplifier. The preamplifier is simulated from its extracted layout (capacitance only) in every
-channel bench; every other block is simulated from its schematic with estimated wire loads.
+Figures from the whole sign-off of a clean clone of commit f6fec0e (`make check`, every corner, 8
+mismatch samples where a row has samples), unless the row says otherwise. The sign-off ended
+SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the rows of
+`signoff/pending` failing. The preamplifier is simulated from its extracted layout (capacitance
+only) in every channel bench; every other block is simulated from its schematic with estimated wire
+loads.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in all 24 runs | trigger, every corner, 8 samples | met |
-| threshold_over_noise | 5 sigma | 21.9 sigma worst (fast_hot), 21.9 to 31.6 | trigger, every corner, 8 samples | met |
+| threshold_over_noise | 5 sigma | 22.4 sigma worst (fast_hot), 22.4 to 30.7 | trigger, every corner, 8 samples | met |
 | fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.23 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
-| input_impedance | 500 ohm | 197 to 210 ohm at tt, 228 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
-| gain_code_linearity | 2% | 0.24 to 0.42% at tt, 0.31 to 0.50% at slow_cold, 0.24 to 0.30% at fast_hot | gaincode, every corner, 8 samples | met |
+| input_impedance | 500 ohm | 196 to 210 ohm at tt, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
+| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.28 to 0.53% at slow_cold, 0.23 to 0.34% at fast_hot | gaincode, every corner, 8 samples | met |
 | slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
 | wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 3.1% at tt, 4.7% at fast_hot, 9.9% at slow_cold | wakeup, every corner | open |
+| wakeup_settled | 5% | 1.5% at tt, 0.12% at slow_cold, 3.9% at fast_hot | wakeup, every corner | met |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
 | trigger_right_after_ready (own row) | 1 pulse | 0 at every corner | wakeup, every corner | open |
 | power_active | 5 mW | 3.60 mW (code 15), 2.65 mW at code 0 | power, tt | met |
-| power_down_current | 2 uA | 1.32 uA at tt and 85 C, 1.80 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
-| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.87 at tt) | channel, every corner | met |
-| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.9, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
+| power_down_current | 2 uA | 0.64 uA at tt and 85 C, 1.23 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
+| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.88 at tt) | channel, every corner | met |
+| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.4, 65.7 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
 | preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
 | model_agreement, logic rows | | not built yet | | open |
 
 The stretch rows gate nothing: ENC reaches 0.99 to 1.23 fC against the stretch 1 fC, and the
-wake-up 1.85 us against 1 us. IS sits within -2.3 to +5.2 mV of its return at codes 0 and 15 in
-every sample and IF 0.13 to 0.79 V under its own (gaincode and trigger benches of the same run). The gain-code bench gave a value in all 24 runs
-in both of these runs; in the clean-clone run of commit 20a3534 one run at slow_cold lost its
-operating point at one gain code (`operating_point`).
+wake-up 1.85 us against 1 us. IS sits within -2.4 to +3.8 mV of its return at codes 0 and 15 in
+every sample and IF 0.19 to 0.79 V under its own (gaincode and trigger benches of the same run).
+The power bench now reads the sleep current from the sleep operating point, and its pin drivers no
+longer draw from VDDD, so the sleep figures are lower than the 1.32 and 1.80 uA of the earlier
+bench. The trigger, noise, input-impedance, gain-code and stability benches still reach some
+operating points only through the transient fallback (`operating_point`).
 
 Rows marked open are listed, with their reasons, in `signoff/pending`.
 
@@ -63,7 +65,7 @@ series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stag
 same capacitor after it, so no standing current flows in the cell's resistor and IS sits within a
 few millivolts of its return in every sample. Its integrating capacitor is 0.94 pF, so the wake
 loop has settled when FILT_H hands over to the hold stage, and the first pulse after READY holds
-within WAKE_FIGURES of the settled pulse. The fast shaper keeps its fixed source: the same
+within 4% of the settled pulse at every corner. The fast shaper keeps its fixed source: the same
 servo worked there in a wake-up run, but ngspice did not find its awake operating point, so IF
 still sits 0.1 to 0.8 V under its return and FAST is still settling at READY
 (`trigger_right_after_ready`). The failure notes in `doc/failures.rst` give the details.
@@ -122,27 +124,30 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit fe5e88b took 29 minutes on 8 cores and 202 CPU-minutes (user time of
-`.ci/run` by `/usr/bin/time`, the build included), against the 150 CPU-minutes that the project
-allows itself; the item is open. The minutes of each bench are the wall times of its runs, each a
-single-threaded ngspice on its own core, summed from the run folders of that sign-off.
+The clean-clone run of commit f6fec0e took 16 minutes on 8 cores and 112 CPU-minutes (user and
+system time of `.ci/run` by `/usr/bin/time`, the build included), within the 150 CPU-minutes that
+the project allows itself. The minutes of each bench are the wall times of its runs, each a
+single-threaded ngspice on its own core, summed from the run folders of that sign-off; nothing else
+ran on the machine meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 77.5 | 3.2 |
-| power | 4 | 40.6 | 10.2 |
-| trigger | 24 (3 corners, 8 samples) | 24.8 | 1.0 |
-| wakeup | 3 | 23.2 | 7.7 |
-| channel | 3 | 15.0 | 5.0 |
-| trigger under the planted fault | 24 | 12.7 | 0.5 |
-| enc | 9 (3 corners, 3 temperatures) | 8.3 | 0.9 |
-| linearity | 3 | 4.8 | 1.6 |
-| zin | 9 (3 corners, 3 temperatures) | 1.7 | 0.2 |
-| stability | 3 | 1.3 | 0.4 |
+| gaincode | 24 (3 corners, 8 samples) | 37.2 | 1.55 |
+| wakeup | 3 | 17.5 | 5.8 |
+| power | 4 | 14.7 | 3.7 |
+| channel | 3 | 10.8 | 3.6 |
+| trigger | 24 (3 corners, 8 samples) | 10.1 | 0.42 |
+| trigger under the planted fault | 24 | 6.9 | 0.29 |
+| enc | 9 (3 corners, 3 temperatures) | 5.1 | 0.56 |
+| stability | 3 | 3.6 | 1.2 |
+| linearity | 3 | 2.8 | 0.92 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 1.7 | 0.19 |
+| zin | 9 (3 corners, 3 temperatures) | 1.1 | 0.12 |
 
-The gain-code bench now carries the slow path alone and the trigger bench the fast path alone; the
-power, wake-up and channel benches are over the 3 minutes a run that the plan allows and are next
-to cut (the power bench runs 15 us at a largest step of 0.5 ns).
+Two changes took the sign-off from 202 to 112 CPU-minutes: the merged extraction of the
+preamplifier above, and a power bench that reads the sleep current over two clock periods from the
+sleep operating point instead of 10 us into a second sleep. The wake-up, power and channel benches
+are still over the 3 minutes a run that the plan allows.
 
 ## Recorded runs
 
@@ -215,10 +220,11 @@ so the gate filter is too short for finding P3 (`supply_step`). The pulse at the
 holds 35.41 mV against 34.90 mV before the step (+1.4%), which this run does not separate from the
 drift after the wake.
 
-**Crossings** (`make crossings`, commit 980960d; the channel bench at the two ff, 85 C crossings on
-commit ea6d97b, whose testbench drives the pins through 300 ohm, after the kit buffers of 980960d stopped both runs at a clock edge). Each crossing runs the zin, enc, linearity, stability, channel and trigger
-benches. The zin and enc rows keep their three temperatures and the trigger rows their 8 mismatch
-samples, so the table gives zin and enc at the crossing's own temperature.
+**Crossings** (`make crossings`, commit 980960d; the channel bench at the two ff, 85 C crossings
+on commit ea6d97b, because with the kit buffers of 980960d as pin drivers both runs stopped at a
+clock edge). Each crossing runs the zin, enc, linearity, stability, channel and trigger benches.
+The zin and enc rows keep their three temperatures and the trigger rows their 8 mismatch samples,
+so the table gives zin and enc at the crossing's own temperature.
 
 | Crossing | Zin | ENC | Slow nonlinearity | Phase margins (input, fast, slow, bias) | Channel errors, ratio | Triggers at 50 and 15 fC, threshold over noise |
 |---|---|---|---|---|---|---|
@@ -230,13 +236,15 @@ samples, so the table gives zin and enc at the crossing's own temperature.
 | ff, 85 C, 3.0 V, bcs passives, 1.32 V logic | 193 ohm | 1.10 fC | 0.03% FS | 56.5, 126.2, 59.4, 82.2 deg | 0, 10.05 | 1 and 0 in 8 samples, 22.5 sigma or more |
 
 Every row is met at every crossing; the ENC misses its 1 fC stretch goal at four of them, as at the
-sign-off corners. The slow nonlinearity is largest with wcs passives: there the slow pulse peaks
-121 to 125 ns after the charge instead of 91 to 93 ns, so the fixed 100 ns hold falls on its rising
-edge at about 89% of the peak, and the full-scale pulse, which rises about 3 ns slower than smaller
-ones, is held 2% lower in proportion (scratch run of the linearity rig on commit e98d568). The
-threshold over noise stays above 22 sigma, and IF sits 0.17 to 0.79 V under its return at codes 0
-and 15 in every sample (`rc_cell_servo`). The stability bench reached its operating points at the
-two -20 C crossings only by the transient fallback (`operating_point`).
+sign-off corners. READY rose 1.75 us after the release everywhere but at ff, 85 C, 3.0 V, where
+BIAS_OK came earlier and READY one clock sooner (1.55 us). The slow nonlinearity is largest with wcs
+passives: there the slow pulse peaks 121 to 125 ns after the charge instead of 91 to 93 ns, so the
+fixed 100 ns hold falls on its rising edge at about 89% of the peak, and the full-scale pulse, which
+rises about 3 ns slower than smaller ones, is held 2% lower in proportion (scratch run of the
+linearity rig on commit e98d568). The threshold over noise stays above 22 sigma, and IF sits 0.17 to
+0.79 V under its return at codes 0 and 15 in every sample (`rc_cell_servo`). The stability bench
+reached its operating points at the two -20 C crossings only by the transient fallback
+(`operating_point`).
 
 Not made yet: the 200-sample mismatch run and the wake-up run over the mismatch samples; each is an
 open item.
