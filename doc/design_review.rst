@@ -278,7 +278,8 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - CF is halved to 0.94 pF (PI zero at 60 ns); the error at FILT_H is under 2 mV at the three
        corners.
-     - ``wakeup_settled``
+     - ``wakeup_settled``; the wake-up record over 8 mismatch samples a corner (README), where 3 of
+       24 runs stopped at a clock edge
    * - 37
      - The bypass of the cascode line's filter was a PMOS, which does not pass the 0.95 V line at
        slow_cold, so VBCF settled through 200 kohm for about a microsecond after the wake.

@@ -246,8 +246,28 @@ linearity rig on commit e98d568). The threshold over noise stays above 22 sigma,
 reached its operating points at the two -20 C crossings only by the transient fallback
 (`operating_point`).
 
-Not made yet: the 200-sample mismatch run and the wake-up run over the mismatch samples; each is an
-open item.
+**Wake-up over the mismatch samples** (`make wakeup-samples`, commit 9a8486b). The wake-up bench in
+each of 8 mismatch samples at the three corners, with the first pulse after READY against the
+settled one (`wakeup_settled_samples`, 5% as in the specification).
+
+| Corner | First pulse after READY against settled | Trigger from that pulse | Runs with a value |
+|---|---|---|---|
+| tt | 1.32 to 1.91% | in 1 of 8 | 8 of 8 |
+| slow_cold | 0.04 to 0.52% | in none | 6 of 8 |
+| fast_hot | 3.75 to 4.38% | in 6 of 7 | 7 of 8 |
+
+Three runs stopped with a timestep too small at a clock edge (slow_cold samples 1 and 3, fast_hot
+sample 1), so the record is incomplete (`wakeup_mismatch`). Whether the pulse right after READY
+triggers depends on where the fast cell's fixed source leaves IF in each sample
+(`trigger_right_after_ready`).
+
+**Mismatch, 200 samples** (the trigger half of `make mismatch`, run as `signoff sim
+signoff/channel.toml trigger --corner tt --samples 200` on commit 9a8486b). The 50 fC pulse fired
+and the 15 fC pulse stayed quiet in all 200 samples, and the threshold stood 22.8 to 31.9 sigma over
+the noise. Before any trim, FAST's baseline spread from 1.172 to 1.198 V (sigma 3.6 mV), so the
+margin to the 1.29 V threshold was 92 to 118 mV, and IF sat 0.06 to 0.81 V under its return. The
+gain-code half of the target, the discriminator's offset and the OUTQ pedestal were not run
+(`mismatch_200`).
 
 ## Ports
 
