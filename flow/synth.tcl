@@ -1,7 +1,7 @@
 yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set output [expr {[info exists ::env(NETLIST)] ? $::env(NETLIST) : "build/logic/sequencer.v"}]
+set output [expr {[info exists ::env(NETLIST)] ? $::env(NETLIST) : "build/logic/sequencer.json"}]
 
 # READ
 read_liberty -lib $liberty
@@ -22,8 +22,9 @@ abc -liberty $liberty
 opt_clean -purge
 
 # TIES AND BUFFERS
-# Output ports that only repeat another net get a buffer, so the SPICE
-# netlist never has to short two ports together.
+# Constants become tie cells and output ports that only repeat another net
+# get a buffer. gates_to_spice.py refuses both, so this is the only place
+# they are mapped.
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets -ports
 opt_clean -purge
@@ -34,4 +35,4 @@ opt_clean -purge
 check -assert -noinit
 stat -liberty $liberty
 
-write_verilog -noattr -noexpr -nohex -nodec $output
+write_json $output
