@@ -13,8 +13,9 @@ XFE IN LOW LOW LOW LOW DISC VDDA VDDD rig_fast
 .options method=gear reltol=1e-4
 .control
 * Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
-* 10 ns steps: the 100 ns default stops on the input loop with a timestep too small
-optran 1 1 1 10n 10u 0
+* 10 ns steps, because the 100 ns default stops on the input loop with a timestep too small. It
+* runs 30 us, so the fast cell's servo settles from zero through its 3.6 us gate filter.
+optran 1 1 1 10n 30u 0
 noise v(xfe.fast) IAC dec 20 1k 1G
 setplot noise1
 wrdata enc_noise.txt onoise_spectrum

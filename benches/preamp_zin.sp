@@ -27,7 +27,7 @@ XCEN ENS BIAS_EN_H VDDD VDDA 0 ctl
 XCFILT ENS FILT_H VDDD VDDA 0 ctl
 XBIAS VREF BIAS_EN_H FILT_H IBP IBF IBS IBD IBT VREFF VHALF BIAS_OK_H VDDA 0 bias
 XPRE IN G_H0 G_H1 G_H2 G_H3 IBP FILT_H BIAS_EN_H IF IS VDDA 0 preamp
-XSF IF IBF VREFF FILT_H FAST VDDA 0 shaper_fast
+XSF IF IBF VREFF FILT_H BIAS_EN_H FAST VDDA 0 shaper_fast
 XSS IS IBS VHALF VREFF FILT_H BIAS_EN_H SLOW VDDA 0 shaper_slow
 .ends
 

@@ -30,7 +30,7 @@ XPRE IN G_H G_H G_H G_H IBP FILT_H EN_H IF IS VDDA 0 PB PA preamp_loop
 VPP PB PA dc 0 ac 0
 IPP 0 PB dc 0 ac 0
 
-XSF IF IBF VREFF FILT_H FAST VDDA 0 FA FB shaper_fast_loop
+XSF IF IBF VREFF FILT_H EN_H FAST VDDA 0 FA FB shaper_fast_loop
 VPF FB FA dc 0 ac 0
 IPF 0 FB dc 0 ac 0
 XDIS FAST VTH EN_H IBD DISC_H VDDA 0 discri

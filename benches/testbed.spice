@@ -133,7 +133,7 @@ IIS 0 IS 25u
 RIS IS NDCS 200k
 XDS IBS IBS 0 0 sg13_hv_nmos w=8u l=2u ng=4
 XDT IBT IBT 0 0 sg13_hv_nmos w=4u l=2u ng=1
-XSF IF IBF VREFF FILT_H FAST VDDA 0 shaper_fast
+XSF IF IBF VREFF FILT_H BIAS_EN_H FAST VDDA 0 shaper_fast
 XDIS FAST VTH BIAS_EN_H IBD DISC_H VDDA 0 discri
 XLD DISC_H DISC VDDD 0 lvldn
 * wire loads of the front end on these nets

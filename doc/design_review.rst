@@ -114,10 +114,9 @@ Second reading
      - serious
      - The bypass switches are closed in sleep, so every filter capacitor sits on its own line and
        the wake starts from one state whatever the sleep length. The wakeup bench starts from the
-       sleep operating point, which is that state. The fast shaper's RC-cell source is a fixed
-       source from a filtered line, bypassed until FILT_H like the others; the slow one is set by
-       its servo, whose gate is tied to the currentless reference in sleep, so that every wake
-       starts from one state.
+       sleep operating point, which is that state. Each RC-cell source is set by its servo.
+       In sleep the fast one's diode and the slow one's gate are pulled to VDDA, so the sources
+       are off and every wake starts from one state.
      - ``wakeup_time``, ``wakeup_settled``
    * - 16
      - A trigger arm set on a clock edge loses a pulse that comes within a clock period of READY.
@@ -159,9 +158,8 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The slow shaper has the plan's servo: a wake stage (16 uA) drives the source's gate
        through RP into CF (1.8 pF to VDDA), and a 6 nA hold stage integrates on it once FILT_H is
-       high; in sleep the gate sits at the currentless reference. Open for the fast shaper, whose
-       servo worked in a wake-up run but whose awake operating point ngspice does not find
-       (failure notes); it keeps its fixed source.
+       high; in sleep the gate sits at the currentless reference. The fast shaper has a servo
+       with a finite loop gain instead (row 38).
      - IS - NDC printed by the gaincode bench and IF - NDC by the trigger bench, at codes 0 and
        15 in every sample; ``gain_code_linearity``, ``wakeup_settled``
    * - 20
@@ -170,7 +168,7 @@ row says so and the item stands in ``signoff/pending``.
      - The wake stage is the proportional path: RP (64 kohm) with CF puts the PI zero at 115 ns
        under a crossover of about 3.6 MHz on the cell. At FILT_H only its output is cut; it stays
        biased so that nothing in it moves, and the hold stage has a boost until then so that it
-       is settled at the handover. Open for the fast shaper with row 19.
+       is settled at the handover. The fast shaper's servo has one stage in both modes (row 38).
      - ``wakeup_settled``
    * - 21
      - The operating point is set by a 10 Gohm shunt; about 40 nodes sit between off devices in
@@ -286,3 +284,45 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - An NMOS on FILTB in parallel.
      - preamplifier LVS, ``wakeup_settled`` at slow_cold
+
+Review of the corners work
+--------------------------
+
+The channel with its drawn preamplifier was read again with the wakeup, supply-step and input
+impedance benches rerun at tt, an operating point of the fast path at fast_hot and a whole sign-off
+of a clean clone (findings R1 to R8), and the repairs proposed for them by hand (S1 to S5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - R1. The fast RC cell was clamped to its return until FILT_H, 0.4 us before READY, and then
+       fell by 0.45 V with R1's time constant, which held FAST above VTH until 0.15 to 0.25 us
+       after READY. The arm latch waited for it, so the pulse 0.1 us after READY was lost at
+       every corner.
+     - serious
+     - IF is clamped in sleep only, and the fast amplifier is a follower until FILT_H. The cell's
+       source is set by a servo: a degenerated NMOS pair senses IF against NDC and feeds the
+       source's diode, which MPS mirrors five times through a 1.8 Mohm and 2 pF gate filter.
+       The loop gain is about 10 at DC, so its state is set by microampere currents and the
+       solver finds it. FILT_H only takes the gate filter out of bypass, so the servo is fast
+       through the wake and slow (crossover near 0.3 MHz) once awake, with one equilibrium.
+     - ``trigger_right_after_ready`` at every corner; the pulse sweep after READY and the wake-up
+       record over 8 samples (README)
+   * - 39
+     - R2. At fast_hot and code 15 R1 carried about 5.4 uA, as much as the 5 uA of the NDC
+       follower, so NDC fell to 1.31 V with the cell and left the amplifier's pair device 0.10 V
+       of drain-source voltage through the cascode MC2, whose gate was NDC.
+     - serious
+     - The servo leaves R1 a few tenths of a microampere. The follower runs at 20 uA from a
+       reference of its own, and MC2's gate has its own follower at the same density, so the
+       cell no longer reaches the amplifier.
+     - IF - NDC, NDC and the pair device's margin over its saturation voltage at codes 0 and 15
+       in every sample (trigger bench)
+
