@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples mismatch crossings layout preamp-signoff
+.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep mismatch crossings layout preamp-signoff
 
 all: cells loops logic layout pex
 
@@ -124,6 +124,10 @@ supplystep: all
 # 200 mismatch samples at tt of the trigger and gain-code benches
 mismatch: all
 	signoff sim signoff/channel.toml trigger gaincode --corner tt --samples 200
+
+# A 50 fC pulse 0 to 1 us after READY in 50 ns steps, one wake a run, at the three corners
+readysweep: all
+	signoff sim benches/records.toml readysweep --corner tt,slow_cold,fast_hot
 
 # The wake-up bench in each of 8 mismatch samples at the three corners
 wakeup-samples: all

@@ -1,4 +1,3 @@
-"""Figures of the whole-channel bench: errors, wake time and held amplitudes."""
 import math
 import os
 

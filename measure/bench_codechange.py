@@ -1,4 +1,3 @@
-"""Gain code changed while awake: no trigger, an undisturbed hold, and the new code only after a sleep."""
 import os
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Fast-path ENC from .noise and the peak gain of a 50 fC pulse."""
 import os
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Held charge gain over the 16 gain codes and its worst deviation from a linear fit."""
 import os
 
 from measure import events, fits, scenario

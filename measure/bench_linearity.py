@@ -1,4 +1,3 @@
-"""Slow-path nonlinearity over 0 to 4.8 pC at gain code 0, in percent of full scale."""
 import glob
 import os
 

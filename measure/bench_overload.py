@@ -1,4 +1,3 @@
-"""Held 160 fC pulses after an overload against the same pulses without it, and the recovery time."""
 import os
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Largest gate and drain voltages of every sg13_hv device, against the kit's 3.3 V rating."""
 import os
 import re
 

@@ -1,4 +1,3 @@
-"""Power-up with PD low: READY must rise once, after both supplies, with no trigger on the way."""
 import os
 
 import numpy as np

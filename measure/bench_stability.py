@@ -1,4 +1,3 @@
-"""Phase margins of the four feedback loops from double-injection data."""
 import os
 
 from measure import loop, scenario

@@ -1,4 +1,3 @@
-"""VDDA steps while awake: FAST against its threshold, triggers, the held pulse and a later pulse."""
 import os
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Trigger counts for 50 fC and 15 fC, and the threshold over the fast-path noise of the same instance."""
 import os
 import re
 

@@ -1,4 +1,3 @@
-"""Wake-up time and error of a pulse right after READY, and the events of a separate wake before READY."""
 import os
 
 from measure import events, scenario

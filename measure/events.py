@@ -1,4 +1,3 @@
-"""Edges, pulses and levels of transient waveforms."""
 import numpy as np
 
 from measure.wave import MeasureError

@@ -1,4 +1,3 @@
-"""Straight-line fits of gain and linearity."""
 import numpy as np
 
 from measure.wave import MeasureError

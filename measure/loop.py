@@ -1,4 +1,3 @@
-"""Loop gain from a double injection, and its phase margin."""
 import numpy as np
 
 from measure.wave import MeasureError

@@ -1,4 +1,3 @@
-"""Noise figures from ngspice .noise output."""
 import numpy as np
 
 from measure.wave import MeasureError

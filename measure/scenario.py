@@ -1,4 +1,3 @@
-"""Pulses, holds and held amplitudes of a channel transient."""
 import os
 import sys
 

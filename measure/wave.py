@@ -1,4 +1,3 @@
-"""Reading of ngspice wrdata files."""
 import math
 import os
 
