@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import events, fits, loop, noise, scenario
-from measure import bench_channel, bench_overload, bench_stability, bench_supplystep, bench_trigger, bench_wakeup
+from measure import bench_channel, bench_overload, bench_readysweep, bench_stability, bench_supplystep, bench_trigger, bench_wakeup
 from measure.wave import MeasureError, emit, load, load_complex
 
 
@@ -307,6 +307,40 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
         bench_wakeup.evaluate(wakeup_data(lead=300e-9))
     with pytest.raises(MeasureError, match="clock period"):
         bench_wakeup.evaluate(wakeup_data(lead=-50e-9))
+
+
+# PULSE AFTER READY
+
+def readysweep_data(delay=300e-9, trig_windows=None):
+    t = np.arange(0, 2.5e-6, 1e-9)
+    release, ready_at = 0.2e-6, 1.85e-6
+    pulse = ready_at + delay
+    if trig_windows is None:
+        trig_windows = [(pulse + 20e-9, pulse + 60e-9)]
+    _, trig = square(trig_windows, stop=2.5e-6)
+    return {"pd": (t, np.where(t < release, 1.2, 0.0)), "trig": (t, trig),
+            "ready": (t, np.where(t >= ready_at, 1.2, 0.0)),
+            "q": (t, np.exp(-((t - pulse) ** 2) / (2 * 2.1e-9 ** 2))), "fast": (t, np.full_like(t, 1.19))}
+
+
+def test_readysweep_reads_delay_and_trigger():
+    figures = bench_readysweep.evaluate(readysweep_data(delay=300e-9))
+    assert figures["delay_after_ready_ns"] == pytest.approx(300, abs=1.5)
+    assert figures["fires"] == 1
+    assert figures["trig_before_pulse"] == 0
+    assert figures["ready_us"] == pytest.approx(1.65, abs=0.002)
+
+
+def test_readysweep_counts_a_lost_pulse_and_an_early_trigger():
+    assert bench_readysweep.evaluate(readysweep_data(trig_windows=[]))["fires"] == 0
+    figures = bench_readysweep.evaluate(readysweep_data(delay=500e-9, trig_windows=[(2.0e-6, 2.05e-6)]))
+    assert figures["fires"] == 0
+    assert figures["trig_before_pulse"] == 1
+
+
+def test_readysweep_refuses_a_pulse_before_ready():
+    with pytest.raises(MeasureError, match="before READY"):
+        bench_readysweep.evaluate(readysweep_data(delay=-100e-9))
 
 
 # OVERLOAD
