@@ -19,6 +19,11 @@ module sequencer #(
 
   localparam int WIDTH = (N_WAKE > 1) ? $clog2(N_WAKE) : 1;
 
+  // FILT_H rises at count N_WAKE - 3, which an unsigned count never reaches below 3
+  if (N_WAKE < 3) begin : n_wake_check
+    $error("N_WAKE must be 3 or more, so that FILT_H rises ahead of READY");
+  end
+
   logic reset_n;
   logic sync_first;
   logic run_n;
