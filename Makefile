@@ -13,7 +13,7 @@ CUT_shaper_slow := SUM XM1:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep mismatch crossings layout preamp-signoff
+.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep datasheet-curves mismatch crossings layout preamp-signoff
 
 all: cells loops logic layout pex
 
@@ -132,6 +132,12 @@ readysweep: all
 # The wake-up bench in each of 8 mismatch samples at the three corners
 wakeup-samples: all
 	signoff sim benches/records.toml wakeup --corner tt,slow_cold,fast_hot
+
+# Runs at tt for the datasheet's curves, then the plots into doc/
+datasheet-curves: build/.setup all
+	signoff sim benches/records.toml curves enc --corner tt
+	signoff sim signoff/channel.toml linearity gaincode --corner tt --samples 0
+	python3 -m measure.plots --runs build/signoff --out doc
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger

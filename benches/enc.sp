@@ -4,8 +4,9 @@ Fast-path noise at gain code 0 from .noise with the bias block, and the gain fro
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VLOW LOW 0 0
+.param cdet=20p
 
-CDET IN 0 20p
+CDET IN 0 {cdet}
 IAC 0 IN dc 0 ac 1
 XQ IN anode q=50f t0=1u
 XFE IN LOW LOW LOW LOW DISC VDDA VDDD rig_fast

@@ -462,3 +462,55 @@ def test_supplystep_without_its_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError, match="missing"):
         bench_supplystep.main()
+
+
+# DATASHEET CURVES
+
+def test_enc_against_detector_reads_the_record_rows(tmp_path):
+    from measure import plots
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "fast_enc,tt temp=27,1.1,fC,schematic\n"
+                      "enc_against_detector,tt cdet=40p,1.6,fC,schematic\n"
+                      "enc_against_detector,tt cdet=10p,0.9,fC,schematic\n")
+    plots.enc_against_detector(str(values), str(tmp_path / "enc.png"))
+    assert (tmp_path / "enc.png").stat().st_size > 1000
+
+
+def test_enc_against_detector_refuses_missing_or_garbled_rows(tmp_path):
+    from measure import plots
+    with pytest.raises(MeasureError, match="missing"):
+        plots.enc_against_detector(str(tmp_path / "none.csv"), str(tmp_path / "enc.png"))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nenc_against_detector,tt temp=27,1.6,fC,schematic\n")
+    with pytest.raises(MeasureError, match="no capacitance"):
+        plots.enc_against_detector(str(values), str(tmp_path / "enc.png"))
+
+
+def test_characteristics_take_typical_at_tt_and_the_range_over_corners(tmp_path):
+    from measure import characteristics
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "fast_enc,fast_hot temp=85,1.25,fC,schematic\n"
+                      "fast_enc,tt temp=27,1.10,fC,schematic\n"
+                      "fast_enc,tt temp=85,1.16,fC,schematic\n"
+                      "fast_enc,slow_cold temp=-20,0.98,fC,schematic\n"
+                      "threshold_over_noise,tt sample 2,24.0,sigma,schematic\n"
+                      "threshold_over_noise,tt sample 1,22.0,sigma,schematic\n"
+                      "threshold_over_noise,tt sample 3,30.0,sigma,schematic\n")
+    text = characteristics.table(characteristics.read(str(values)), "a test")
+    enc = text.split("Fast-path ENC")[1].split("* -")[0]
+    assert "- 0.98" in enc and "- 1.1\n" in enc and "- 1.25" in enc
+    noise = text.split("Threshold over the fast-path noise")[1].split("* -")[0]
+    assert "- 24\n" in noise and "- 22\n" in noise and "- 30\n" in noise
+    assert "not run" in text.split("Input impedance")[1].split("* -")[0]
+
+
+def test_characteristics_refuse_missing_or_garbled_values(tmp_path):
+    from measure import characteristics
+    with pytest.raises(MeasureError, match="missing"):
+        characteristics.read(str(tmp_path / "none.csv"))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nfast_enc,tt,abc,fC,schematic\n")
+    with pytest.raises(MeasureError, match="unreadable"):
+        characteristics.read(str(values))
