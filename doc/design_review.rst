@@ -325,4 +325,75 @@ of a clean clone (findings R1 to R8), and the repairs proposed for them by hand 
        cell no longer reaches the amplifier.
      - IF - NDC, NDC and the pair device's margin over its saturation voltage at codes 0 and 15
        in every sample (trigger bench)
+   * - 40
+     - R3. A 10 mV VDDA step with a 10 ns edge lifted FAST by 73 mV of its 98 mV margin at tt: the
+       replica makes VB2 follow VDDA, its 0.4 us filter lets IN follow within a microsecond, and
+       Y lags VDDA by about 1 mV during the edge.
+     - serious
+     - Not made yet: a gate filter of about 1 Mohm of rhigh with a larger capacitor, still
+       bypassed in the wake, and a MIM capacitor from Y to VDDA, both in the drawn preamplifier.
+     - ``supply_step`` in ``signoff/pending``; the supply-step record (README)
+   * - 41
+     - R4. In sleep IN and VB2 sit at VDDA, 0.7 to 1.4 V from their working levels, and their
+       return takes half of the wake, which is why N_WAKE is 6.
+     - serious
+     - Not made yet; with S1 and S2, only IN is to be clamped, no deeper than about 0.5 V under
+       VDDA, and VB2 stays at VDDA.
+     - ``sleep_clamp_level`` in ``signoff/pending``
+   * - 42
+     - R5. The IN pin and RIN sit far from M2, X returns on a 258 um riser 0.5 um wide, and the IN
+       track runs beside GC3 and VB2, so Zin with resistance extracted reaches 336 ohm at
+       slow_cold and 85 C.
+     - serious
+     - Not made yet.
+     - ``input_wiring`` in ``signoff/pending``
+   * - 43
+     - R6. After ten times full scale a 160 fC pulse holds within 5% only 4.7 us later, because
+       the slow servo's hold stage integrates the overload's dip.
+     - moderate
+     - Not made yet.
+     - ``overload_recovery`` in ``signoff/pending``; the overload record (README)
+   * - 44
+     - R7. The pedestal sinks are drawn as single devices of different sizes, not as units.
+     - minor
+     - Not made yet.
+     - ``input_wiring`` in ``signoff/pending``
+   * - 45
+     - R8. Merging parallel units into one instance keeps the threshold and mobility spreads but
+       not the absolute length and width draws, so the merged extraction gives somewhat wider
+       gain-code and trigger spreads than the unit layout.
+     - minor
+     - Stated in the layout notes; the merge errs on the wide side.
+     - none to run
+   * - 46
+     - S1. Holding VB2 near its working level in sleep would turn on MCU and M2, about 100 uA.
+     - serious
+     - VB2 stays at VDDA in sleep; only IN is to be clamped (row 41).
+     - ``power_down_current`` at fast_hot and 85 C
+   * - 47
+     - S2. IN clamped one PMOS threshold under VDDA forward-biases M2's drain junction to its
+       well, 7 uA at 0.65 V and 85 C.
+     - serious
+     - The clamp is to sit no deeper than about 0.5 V under VDDA (row 41).
+     - ``power_down_current`` at fast_hot and 85 C
+   * - 48
+     - S3. An N_WAKE under 3 never raises FILT_H, and the wake row runs at one clock phase; BIAS_OK
+       just after a rising edge adds up to 0.2 us.
+     - serious
+     - The sequencer refuses N_WAKE under 3 at elaboration (Yosys and Icarus both stop). The wake
+       row at the worst phase is not made yet.
+     - the logic bench at N_WAKE 3, 4, 6 and 9; ``worst_clock_phase`` in ``signoff/pending``
+   * - 49
+     - S4. Benches that hold FILT_H high from the start reach a 4 us gate filter only through its
+       resistor, which a 10 us transient fallback does not settle.
+     - serious
+     - The fast-path benches' fallback now runs 30 us, which settles the fast servo's 3.6 us
+       gate filter. The benches that start awake do not yet start in the wake state.
+     - ``supply_step`` in ``signoff/pending``, with row 40
+   * - 50
+     - S5. IN still follows VDDA through the filter, 13 mV at FAST at code 0 and 38 mV at code 15
+       for a 10 mV step, 56 mV at the low rhigh corner and 85 C.
+     - serious
+     - Not made yet: the filter is to be sized for code 15 at that corner.
+     - ``supply_step`` in ``signoff/pending``
 
