@@ -135,8 +135,10 @@ wakeup-samples: all
 
 # Runs at tt for the datasheet's curves, then the plots into doc/
 datasheet-curves: build/.setup all
-	signoff sim benches/records.toml curves enc --corner tt
-	signoff sim signoff/channel.toml linearity gaincode --corner tt --samples 0
+	signoff sim benches/records.toml curves --corner tt
+	signoff sim benches/records.toml enc --corner tt
+	signoff sim signoff/channel.toml linearity --corner tt
+	signoff sim signoff/channel.toml gaincode --corner tt --samples 0
 	python3 -m measure.plots --runs build/signoff --out doc
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
