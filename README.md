@@ -65,10 +65,19 @@ series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stag
 same capacitor after it, so no standing current flows in the cell's resistor and IS sits within a
 few millivolts of its return in every sample. Its integrating capacitor is 0.94 pF, so the wake
 loop has settled when FILT_H hands over to the hold stage, and the first pulse after READY holds
-within 4% of the settled pulse at every corner. The fast shaper keeps its fixed source: the same
-servo worked there in a wake-up run, but ngspice did not find its awake operating point, so IF
-still sits 0.1 to 0.8 V under its return and FAST is still settling at READY
-(`trigger_right_after_ready`). The failure notes in `doc/failures.rst` give the details.
+within 4% of the settled pulse at every corner.
+
+The fast shaper's servo has a single stage with a finite loop gain, because its loop need not be
+exact: FAST's baseline is set by the amplifier, and IF only has to stay near its return and hold
+still. A degenerated NMOS pair senses IF against NDC and feeds the diode of the cell's source, which
+MPS mirrors five times through a 1.8 Mohm, 2 pF gate filter. The loop gain is about 10 at DC, so
+its state is set by microampere currents and Newton's method finds it where the nA integrator of
+the slow servo gave it trouble. FILT_H only takes the gate filter out of bypass, so the same loop
+settles IF within about 0.1 us through the wake and crosses over near 0.3 MHz once awake, with one
+equilibrium in both modes. IF is clamped to its return in sleep only, and the fast amplifier is a
+follower until FILT_H, so nothing steps at FILT_H but the kick of the follower switch, which has
+decayed before READY. The NDC follower now runs at 20 uA, and the amplifier's cascode MC2 has its
+own follower. The failure notes in `doc/failures.rst` give the attempts before this one.
 
 The trigger, noise and input-impedance benches carry the fast path alone (bias, preamplifier, fast
 shaper, discriminator), and the gain-code and linearity benches the slow path alone (bias,
@@ -241,25 +250,38 @@ BIAS_OK came earlier and READY one clock sooner (1.55 us). The slow nonlinearity
 passives: there the slow pulse peaks 121 to 125 ns after the charge instead of 91 to 93 ns, so the
 fixed 100 ns hold falls on its rising edge at about 89% of the peak, and the full-scale pulse, which
 rises about 3 ns slower than smaller ones, is held 2% lower in proportion (scratch run of the
-linearity rig on commit e98d568). The threshold over noise stays above 22 sigma, and IF sits 0.17 to
-0.79 V under its return at codes 0 and 15 in every sample (`rc_cell_servo`). The stability bench
+linearity rig on commit e98d568). The threshold over noise stays above 22 sigma, and IF sat 0.17 to
+0.79 V under its return at codes 0 and 15 in every sample; the crossings were not run again with the
+fast servo. The stability bench
 reached its operating points at the two -20 C crossings only by the transient fallback
 (`operating_point`).
 
-**Wake-up over the mismatch samples** (`make wakeup-samples`, commit 9a8486b). The wake-up bench in
+**Pulse after READY** (`make readysweep`, commit caef0e8). A 50 fC pulse at gain code 0 is placed
+0 to 1 us after READY in 50 ns steps, one wake a run, 21 runs a corner. TRIG is counted from the
+release on.
+
+| Corner | Earliest pulse that fires | Later pulses that fire once | Triggers before the pulse | FAST at READY |
+|---|---|---|---|---|
+| tt | 0.9 ns after READY | 20 of 20 | none | 1.185 V |
+| slow_cold | 0.7 ns after READY | 20 of 20 | none | 1.199 V |
+| fast_hot | 1.0 ns after READY | 20 of 20 | none | 1.187 V |
+
+The first pulse of the sweep, about a nanosecond after READY's edge, already fires, so no pulse
+after READY is lost. FAST sits 91 to 105 mV under the 1.29 V threshold at READY.
+
+**Wake-up over the mismatch samples** (`make wakeup-samples`, commit cfa08e6). The wake-up bench in
 each of 8 mismatch samples at the three corners, with the first pulse after READY against the
 settled one (`wakeup_settled_samples`, 5% as in the specification).
 
 | Corner | First pulse after READY against settled | Trigger from that pulse | Runs with a value |
 |---|---|---|---|
-| tt | 1.32 to 1.91% | in 1 of 8 | 8 of 8 |
-| slow_cold | 0.04 to 0.52% | in none | 6 of 8 |
-| fast_hot | 3.75 to 4.38% | in 6 of 7 | 7 of 8 |
+| tt | 1.00 to 1.74% | in 7 of 7 | 7 of 8 |
+| slow_cold | 0.06 to 0.71% | in 8 of 8 | 8 of 8 |
+| fast_hot | 3.24 to 3.98% | in 8 of 8 | 8 of 8 |
 
-Three runs stopped with a timestep too small at a clock edge (slow_cold samples 1 and 3, fast_hot
-sample 1), so the record is incomplete (`wakeup_mismatch`). Whether the pulse right after READY
-triggers depends on where the fast cell's fixed source leaves IF in each sample
-(`trigger_right_after_ready`).
+One run stopped with a timestep too small at a clock edge (tt sample 5, 1.95 us into its first
+transient, naming the testbench's clock), so the record is still incomplete (`wakeup_mismatch`).
+Before the fast servo (commit 9a8486b) the pulse right after READY triggered in only 7 of 21 runs.
 
 **Mismatch, 200 samples** (the trigger half of `make mismatch`, run as `signoff sim
 signoff/channel.toml trigger --corner tt --samples 200` on commit 9a8486b). The 50 fC pulse fired
