@@ -15,17 +15,13 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0 {t_sleep} 0 {t_sleep+1n} {vddd}
 + {t_wake2} {vddd} {t_wake2+1n} 0)
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
-VHOLD HOLDS 0 pwl(0 0
-+ {t_first-0.6u} 0 {t_first-0.6u+1n} {vddd} {t_first-0.2u} {vddd} {t_first-0.2u+1n} 0
-+ {t_first+hold_delay} 0 {t_first+hold_delay+1n} {vddd} {t_first+hold_delay+1.2u} {vddd}
-+ {t_first+hold_delay+1.2u+1n} 0
-+ {t_second-0.6u} 0 {t_second-0.6u+1n} {vddd} {t_second-0.2u} {vddd} {t_second-0.2u+1n} 0
-+ {t_second+hold_delay} 0 {t_second+hold_delay+1n} {vddd} {t_second+hold_delay+400n} {vddd}
-+ {t_second+hold_delay+401n} 0
-+ {t_third-0.6u} 0 {t_third-0.6u+1n} {vddd} {t_third-0.2u} {vddd} {t_third-0.2u+1n} 0
-+ {t_third+hold_delay} 0 {t_third+hold_delay+1n} {vddd} {t_third+hold_delay+400n} {vddd}
-+ {t_third+hold_delay+401n} 0)
+XCLK CLKS clock
+XH1 HOLDS H1 strobe t={t_first-0.6u}
+XH2 H1 H2 strobe t={t_first+hold_delay} width=1.2u
+XH3 H2 H3 strobe t={t_second-0.6u}
+XH4 H3 H4 strobe t={t_second+hold_delay}
+XH5 H4 H5 strobe t={t_third-0.6u}
+XH6 H5 0 strobe t={t_third+hold_delay}
 VG GS 0 pwl(0 0 {t_change} 0 {t_change+1n} {vddd})
 
 CDET IN 0 20p
@@ -35,7 +31,6 @@ XQC IN anode q=160f t0={t_third}
 
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.g3) v(xrig.xch.g_h3) v(xrig.xch.xfe.fast) v(xqa.mon) v(xqb.mon) v(xqc.mon)
 tran 0.2n 12.2u 0 0.4n

@@ -8,11 +8,10 @@ Main curves of the channel at gain code 0: a wake, then 160 fC after READY and 1
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
-VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0)
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
-VHOLD HOLDS 0 pwl(0 0 {t_small+hold_delay} 0 {t_small+hold_delay+1n} {vddd} {t_small+hold_delay+400n} {vddd}
-+ {t_small+hold_delay+401n} 0 {t_large+hold_delay} 0 {t_large+hold_delay+1n} {vddd}
-+ {t_large+hold_delay+400n} {vddd} {t_large+hold_delay+401n} 0)
+XPD PDS release t={t_wake}
+XCLK CLKS clock
+XH1 HOLDS H1 strobe t={t_small+hold_delay}
+XH2 H1 0 strobe t={t_large+hold_delay}
 VG GS 0 0
 
 CDET IN 0 20p
@@ -20,7 +19,6 @@ XQ1 IN anode q=160f t0={t_small}
 XQ2 IN anode q=1.6p t0={t_large}
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .tran 0.2n {t_large+0.8u} 0 0.4n
 .control
 save v(xrig.pd) v(xrig.xch.bias_en_h) v(xrig.xch.filt_h) v(ready) v(trig) v(xrig.hold) v(in)

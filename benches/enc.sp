@@ -11,7 +11,6 @@ IAC 0 IN dc 0 ac 1
 XQ IN anode q=50f t0=1u
 XFE IN LOW LOW LOW LOW DISC VDDA VDDD rig_fast
 
-.options method=gear reltol=1e-4
 .control
 * Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
 * 10 ns steps, because the 100 ns default stops on the input loop with a timestep too small. It

@@ -18,7 +18,6 @@ CDET IN 0 20p
 XQ IN anode q={charge} t0={t_q}
 XFE IN GS GS GS GS HIGH HIGH FILS TRACKS DISC OUTQ VDDA VDDD rig_fe
 
-.options method=gear reltol=1e-4
 .control
 optran 1 1 1 10n 10u 0
 save v(in) v(xfe.xfe.xpre.x) v(xfe.xfe.xpre.y) v(xfe.xfe.xpre.d1) v(xfe.xfe.if) v(xfe.xfe.is) v(xfe.xfe.slow) v(outq) v(xfe.xfe.xpre.cu) v(xfe.xfe.xsf.ndc) v(xfe.xfe.xss.ndc)

@@ -15,7 +15,6 @@ CDET IN 0 20p
 XQ IN anode q={charge} t0={t_q}
 XSP IN LOW LOW LOW LOW TRACKS FILS OUTQ VDDA VDDD rig_slow
 
-.options method=gear reltol=1e-4
 .control
 * Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
 * 10 ns steps: the 100 ns default stops on the input loop with a timestep too small

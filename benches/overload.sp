@@ -34,7 +34,6 @@ XT9 IN anode q=160f t0={t_test+9u}
 XT10 IN anode q=160f t0={t_test+10u}
 XFE IN LOW LOW LOW LOW HIGH HIGH FILS TRACKS DISC OUTQ VDDA VDDD rig_fe
 
-.options method=gear reltol=1e-4
 .control
 optran 1 1 1 10n 10u 0
 save v(tracks) v(outq) v(xfe.xfe.fast) v(xfe.xfe.slow) v(disc) v(in) v(xfe.xfe.is) v(xfe.xfe.xss.ndc)

@@ -14,14 +14,13 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} {(1-awake)*vddd} {t_rest} {(1-awake)*vddd} {t_rest+1n} {vddd}
 + {t_wake2} {vddd} {t_wake2+1n} {(1-awake)*vddd})
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+XCLK CLKS clock
 VG GS 0 pwl(0 0 {t_code} 0 {t_code+1n} {vddd})
 VLOW LOW 0 0
 
 CDET IN 0 20p
 XRIG IN PDS CLKS LOW GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .control
 save i(vdda) i(vddd) v(vdda) v(vddd)
 tran 1n 0.45u 0 0.5n

@@ -10,13 +10,12 @@ Power-up of the whole channel with PD low, each supply first in turn
 VDDA VDDA 0 pwl(0 0 {t_analog} 0 {t_analog+2u} {vdd})
 VDDD VDDD 0 pwl(0 0 {t_logic} 0 {t_logic+2u} {vddd})
 VPD PDS 0 0
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+XCLK CLKS clock
 VLOW LOW 0 0
 
 CDET IN 0 20p
 XRIG IN PDS CLKS LOW LOW LOW LOW LOW TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .control
 * A largest step of 0.5 ns: with 2 ns the logic-first run stopped at the first gated clock edge
 * with a timestep too small

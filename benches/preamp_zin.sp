@@ -17,8 +17,7 @@ VHIGH HIGH 0 {vddd}
 * Bias cell from VREF through 1 kohm, controls through the kit's buffers and level shifters, the
 * two shapers on IF and IS. IBD and IBT feed the discriminator and track-and-hold, absent here.
 .subckt rig_preamp IN GS0 GS1 GS2 GS3 ENS VDDA VDDD
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
+XREF VREF VTH references
 XC0 GS0 G_H0 VDDD VDDA 0 ctl
 XC1 GS1 G_H1 VDDD VDDA 0 ctl
 XC2 GS2 G_H2 VDDD VDDA 0 ctl

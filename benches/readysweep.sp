@@ -11,15 +11,14 @@ First pulse after READY: a 50 fC pulse at a set delay after READY, one wake a ru
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
-VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0)
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+XPD PDS release t={t_wake}
+XCLK CLKS clock
 VLOW LOW 0 0
 
 CDET IN 0 20p
 XQ IN anode q=50f t0={t_pulse}
 XRIG IN PDS CLKS LOW LOW LOW LOW LOW TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .tran 0.2n {t_pulse+0.3u} 0 0.4n
 .control
 save v(xrig.pd) v(trig) v(ready) v(xq.mon) v(xrig.xch.xfe.fast)

@@ -7,10 +7,7 @@ Loop gains of the input loop, both shaper amplifiers and the bias V-to-I loop, a
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
-VTH0 VTH0 0 {vth_set}
-RTH VTH0 VTH 1k
+XREF VREF VTH references
 VLOW GL 0 0
 VHIGH HIGH 0 {vddd}
 XCEN HIGH EN_H VDDD VDDA 0 ctl

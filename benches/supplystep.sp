@@ -12,13 +12,12 @@ VDDA stepped by +10 mV and back by -10 mV while awake, each step across a held 1
 
 VDDA VDDA 0 pwl(0 {vdd} {t_up} {vdd} {t_up+edge} {vdd+step} {t_down} {vdd+step} {t_down+edge} {vdd})
 VDDD VDDD 0 {vddd}
-VPD PDS 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake+1n} 0)
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
-VHOLD HOLDS 0 pwl(0 0
-+ {t_first-0.6u} 0 {t_first-0.6u+1n} {vddd} {t_first-0.2u} {vddd} {t_first-0.2u+1n} 0
-+ {t_first+hold_delay} 0 {t_first+hold_delay+1n} {vddd} {t_up+1u} {vddd} {t_up+1u+1n} 0
-+ {t_second-0.6u} 0 {t_second-0.6u+1n} {vddd} {t_second-0.2u} {vddd} {t_second-0.2u+1n} 0
-+ {t_second+hold_delay} 0 {t_second+hold_delay+1n} {vddd} {t_down+1u} {vddd} {t_down+1u+1n} 0)
+XPD PDS release t={t_wake}
+XCLK CLKS clock
+XH1 HOLDS H1 strobe t={t_first-0.6u}
+XH2 H1 H2 strobe t={t_first+hold_delay} width={t_up+1u-t_first-hold_delay}
+XH3 H2 H3 strobe t={t_second-0.6u}
+XH4 H3 0 strobe t={t_second+hold_delay} width={t_down+1u-t_second-hold_delay}
 VG GS 0 0
 
 CDET IN 0 20p
@@ -27,7 +26,6 @@ XQB IN anode q=160f t0={t_second}
 
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.xch.xfe.fast) v(xrig.vth) v(xrig.xch.disc_h) v(in) v(xrig.xch.xfe.xpre.vb2f) v(vdda) v(xqa.mon) v(xqb.mon)
 tran 0.2n 8.05u 0 0.4n

@@ -7,6 +7,30 @@ BMON MON 0 V = exp(-((time-{t0})*(time-{t0}))/(2*{sigma}*{sigma}))
 BQ IN 0 I = {q/(sigma*2.50662827)}*v(MON)
 .ends
 
+* REFERENCES
+* VREF and VTH of the bench, each through 1 kohm
+.subckt references VREF VTH
+VREF0 VREF0 0 1.2
+RREF VREF0 VREF 1k
+VTH0 VTH0 0 {vth_set}
+RTH VTH0 VTH 1k
+.ends
+
+* CLOCK, RELEASE AND STROBES
+* Bench levels ahead of the pin drivers. Strobes in series add up, so one chain gives a HOLD
+* with several pulses.
+.subckt clock CLKS
+VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+.ends
+
+.subckt release PDS t=0.2u
+VPD PDS 0 pwl(0 {vddd} {t} {vddd} {t+1n} 0)
+.ends
+
+.subckt strobe PLUS MINUS t=1u width=400n
+VS PLUS MINUS pwl(0 0 {t} 0 {t+1n} {vddd} {t+width} {vddd} {t+width+1n} 0)
+.ends
+
 * LOGIC DRIVE
 * A pin driver of 300 ohm into 5 fF behind the bench's 1 ns edges. With a kit buffer here the
 * whole-channel benches stopped at clock edges with 'timestep too small', most often naming the
@@ -36,10 +60,7 @@ XLUP LOW OUT_H VDDD VDDA VSS lvlup
 * References through 1 kohm, logic through pin drivers, OUTQ into 5 pF, TRIG and READY into
 * kit inverters. Sources named *S are the ideal bench levels ahead of the drivers.
 .subckt rig IN PDS CLKS HOLDS GS0 GS1 GS2 GS3 TRIG READY OUTQ VDDA VDDD
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
-VTH0 VTH0 0 {vth_set}
-RTH VTH0 VTH 1k
+XREF VREF VTH references
 XDPD PDS PD VDDD 0 drive
 XDCLK CLKS CLK VDDD 0 drive
 XDHOLD HOLDS HOLD VDDD 0 drive
@@ -56,10 +77,7 @@ XLREADY READY VDDD 0 load
 * FRONT-END RIG
 * The analog front end alone with its 3.3 V controls set through level shifters
 .subckt rig_fe IN GS0 GS1 GS2 GS3 ENS ARMS FILS TRACKS DISC_H OUTQ VDDA VDDD
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
-VTH0 VTH0 0 {vth_set}
-RTH VTH0 VTH 1k
+XREF VREF VTH references
 XC0 GS0 G_H0 VDDD VDDA 0 ctl
 XC1 GS1 G_H1 VDDD VDDA 0 ctl
 XC2 GS2 G_H2 VDDD VDDA 0 ctl
@@ -81,8 +99,7 @@ COUT OUTQ 0 5p
 * FILS drives FILT_H: a bench holds it low at its operating point, so the slow cell's servo starts
 * in its wake mode as in the channel, and raises it before the charge arrives.
 .subckt rig_slow IN GS0 GS1 GS2 GS3 TRACKS FILS OUTQ VDDA VDDD
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
+XREF VREF VTH references
 XC0 GS0 G_H0 VDDD VDDA 0 ctl
 XC1 GS1 G_H1 VDDD VDDA 0 ctl
 XC2 GS2 G_H2 VDDD VDDA 0 ctl
@@ -116,10 +133,7 @@ COUT OUTQ 0 5p
 * with the cell's source current, and the unused bias outputs into diodes the size of the blocks'
 * input diodes.
 .subckt rig_fast IN GS0 GS1 GS2 GS3 DISC_H VDDA VDDD
-VREF0 VREF0 0 1.2
-RREF VREF0 VREF 1k
-VTH0 VTH0 0 {vth_set}
-RTH VTH0 VTH 1k
+XREF VREF VTH references
 XC0 GS0 G_H0 VDDD VDDA 0 ctl
 XC1 GS1 G_H1 VDDD VDDA 0 ctl
 XC2 GS2 G_H2 VDDD VDDA 0 ctl

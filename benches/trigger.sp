@@ -15,7 +15,6 @@ XQ1 IN anode q=50f t0={t_50}
 XQ2 IN anode q=15f t0={t_15}
 XFE IN GB GB GB GB DISC VDDA VDDD rig_fast
 
-.options method=gear reltol=1e-4
 .control
 * Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
 * 10 ns steps, because the 100 ns default stops on the input loop with a timestep too small. It

@@ -14,8 +14,8 @@ Wake-up: a pulse right after READY against a settled one, and a separate wake wi
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
-VPD PDS 0 pwl(0 {vddd} {t_wake+early*(t_wake_early-t_wake)} {vddd} {t_wake+early*(t_wake_early-t_wake)+1n} 0)
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+XPD PDS release t={t_wake+early*(t_wake_early-t_wake)}
+XCLK CLKS clock
 * The two wakes have their own hold strobes, in series, and only one of them is ever active
 VHOLD HOLDS HOLDE pwl(0 0
 + {t_after+hold_delay} 0 {t_after+hold_delay+1n} {measured*vddd} {t_after+hold_delay+400n} {measured*vddd} {t_after+hold_delay+401n} 0
@@ -44,7 +44,6 @@ XQE IN anode q={early*160f} t0={t_early}
 
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
-.options method=gear reltol=1e-4
 .control
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xrig.xch.track_h) v(xqa.mon) v(xqs.mon) v(xqe.mon) v(in)
 tran 0.2n 5.8u 0 0.4n
