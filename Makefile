@@ -5,17 +5,22 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := preamp bias shaper_fast shaper_slow discri trackhold lvlup lvldn
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-# Loop cuts for the stability bench: CELL NET INSTANCE:PIN...
-CUT_preamp := X $(foreach k,1 2 3 4 5 6 7 8,XMU$(k):1)
-CUT_bias := OUT XMREF:2
-CUT_shaper_fast := SUM XM1:2
-CUT_shaper_slow := SUM XM1:2
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Loop cuts for the stability bench, NET=INSTANCE:PIN,... each; a shaper has its amplifier's loop
+# and its servo's
+CUT_preamp := X=$(subst $(space),$(comma),$(foreach k,1 2 3 4 5 6 7 8,XMU$(k):1))
+CUT_bias := OUT=XMREF:2
+CUT_shaper_fast := SUM=XM1:2 IF=XMSA:2
+CUT_shaper_slow := SUM=XM1:2 IS=XMSA:2,XMHA:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep datasheet-curves mismatch crossings layout preamp-signoff
+.PHONY: all cells loops pex model model-linearity model-pileup typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep datasheet-curves mismatch crossings layout preamp-signoff
 
-all: cells loops logic layout pex
+all: cells loops logic layout pex model
 
 include rtl/logic.mk
 
@@ -32,8 +37,14 @@ build/cells/%.spice: cells/%.sch
 loops: $(LOOP_NETLISTS)
 
 build/cells/%_loop.spice: build/cells/%.spice measure/loopbreak.py
-	python3 measure/loopbreak.py $< $* --net $(word 1,$(CUT_$*)) \
-		--pins $(subst $(space),$(comma),$(wordlist 2,99,$(CUT_$*))) -o $@
+	python3 measure/loopbreak.py $< $* $(foreach c,$(CUT_$*),--cut $(c)) -o $@
+
+# VERILOG-A MODEL
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # The preamplifier is drawn by a Magic script. Magic writes its rppd without EXTBlock, which
@@ -87,9 +98,6 @@ signoff: all
 clean:
 	rm -rf build
 
-comma := ,
-empty :=
-space := $(empty) $(empty)
 
 # Tests of the measurement and build code, then the whole sign-off; the open items last.
 # Both configurations run even when the first fails, so CI shows every verdict.
@@ -140,6 +148,13 @@ datasheet-curves: build/.setup all
 	signoff sim signoff/channel.toml linearity --corner tt
 	signoff sim signoff/channel.toml gaincode --corner tt --samples 0
 	python3 -m measure.plots --runs build/signoff --out doc
+
+# The slow path on the Verilog-A model: linearity at every gain code, and pile-up against rate
+model-linearity: build/.setup all
+	signoff sim benches/model_records.toml model_linearity --corner tt
+
+model-pileup: build/.setup all
+	signoff sim benches/model_records.toml model_pileup --corner tt
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger

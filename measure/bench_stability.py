@@ -3,7 +3,9 @@ import os
 from measure import loop, scenario
 from measure.wave import emit, load_complex
 
-LOOPS = {"input": "input_pm_deg", "fast": "fast_pm_deg", "slow": "slow_pm_deg", "bias": "bias_pm_deg"}
+LOOPS = {"input": "input_pm_deg", "fast": "fast_pm_deg", "slow": "slow_pm_deg", "bias": "bias_pm_deg",
+         "fast_servo_hold": "fast_servo_hold_pm_deg", "fast_servo_wake": "fast_servo_wake_pm_deg",
+         "slow_servo_hold": "slow_servo_hold_pm_deg", "slow_servo_wake": "slow_servo_wake_pm_deg"}
 
 
 def main():

@@ -228,7 +228,7 @@ def test_stability_reads_every_loop(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     bench_stability.main()
     out = capsys.readouterr().out
-    assert out.count("_pm_deg = ") == 4
+    assert out.count("_pm_deg = ") == len(bench_stability.LOOPS) == 8
 
 
 # TRIGGER
@@ -514,3 +514,31 @@ def test_characteristics_refuse_missing_or_garbled_values(tmp_path):
     values.write_text("row,where,value,unit,netlist\nfast_enc,tt,abc,fC,schematic\n")
     with pytest.raises(MeasureError, match="unreadable"):
         characteristics.read(str(values))
+
+
+# LOOP CUTS
+
+def test_loopbreak_cuts_two_nets_in_one_pass():
+    from measure import loopbreak
+    netlist = (".subckt amp IN OUT VSS\n"
+               "XM1 OUT SUM TAIL VSS nmos\n"
+               "XM2 D2 IN TAIL VSS nmos\n"
+               "XM3 SENSE IN VSS VSS nmos\n"
+               "R1 OUT SUM 1k\n"
+               ".ends\n")
+    text = loopbreak.cut(netlist, "amp", [("SUM", ["XM1:2"]), ("IN", ["XM3:2"])])
+    assert ".subckt amp_loop IN OUT VSS SUM SUM_drive IN_drive" in text
+    assert "XM1 OUT SUM_drive TAIL VSS nmos" in text
+    assert "XM3 SENSE IN_drive VSS VSS nmos" in text
+    assert "XM2 D2 IN TAIL VSS nmos" in text and "R1 OUT SUM 1k" in text
+
+
+def test_loopbreak_refuses_a_pin_off_the_net_or_a_missing_instance():
+    from measure import loopbreak
+    netlist = ".subckt amp IN OUT VSS\nXM1 OUT SUM TAIL VSS nmos\n.ends\n"
+    with pytest.raises(ValueError, match="no node"):
+        loopbreak.cut(netlist, "amp", [("IN", ["XM1:2"])])
+    with pytest.raises(ValueError, match="not found"):
+        loopbreak.cut(netlist, "amp", [("SUM", ["XM9:2"])])
+    with pytest.raises(ValueError, match="no .subckt"):
+        loopbreak.cut(netlist, "other", [("SUM", ["XM1:2"])])
