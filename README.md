@@ -105,7 +105,7 @@ settling when the charge comes 90 ns after FILT_H: the two netlists leave IS 0.5
 
 ### Input window at both extremes
 
-From `make headroom` at slow_cold and at fast_hot (commit 980960d, extracted preamplifier), a
+From `make headroom` at slow_cold and at fast_hot (commit 9ba1eb0, extracted preamplifier), a
 4.8 pC pulse at code 0 and a 1.67 pC pulse at code 15, both full scale at the mirror output. FILT_H
 rises 3 us before the charge, as after a wake, and rest levels are read 50 ns before it.
 
@@ -115,7 +115,7 @@ rises 3 us before the charge, as after a wake, and rest levels are read 50 ns be
 | Y at rest / lowest | 1.945 / 1.533 V | 1.945 / 1.769 V | 2.681 / 2.218 V | 2.681 / 2.483 V |
 | Drain of the output copies, lowest | 2.036 V | 2.039 V | 2.765 V | 2.771 V |
 | D1 (N1 diode), highest | 1.389 V | 1.379 V | 1.345 V | 1.339 V |
-| IF at rest / its return | 1.366 / 1.949 V | 1.183 / 1.892 V | 1.205 / 1.745 V | 0.530 / 1.308 V |
+| IF at rest / its return | 2.180 / 2.190 V | 2.155 / 2.189 V | 2.029 / 2.039 V | 1.947 / 2.035 V |
 | IS at rest / its return | 2.046 / 2.045 V | 2.047 / 2.045 V | 1.851 / 1.851 V | 1.851 / 1.851 V |
 | IS, lowest | 1.359 V | 1.345 V | 1.015 V | 1.002 V |
 | SLOW, highest | 1.534 V | 1.533 V | 1.717 V | 1.721 V |
@@ -123,8 +123,9 @@ rises 3 us before the charge, as after a wake, and rest levels are read 50 ns be
 
 The servo holds IS within 2 mV of its return at both extremes and both codes, so the slow copy
 stays saturated at the full-scale peak. OUTQ reaches 2.63 V at fast_hot, inside the 2.7 V of the
-plan but above the 2.6 V that the ports table gave, which now reads 2.7 V. The fast cell keeps its
-fixed source: IF rests 0.54 to 0.78 V under its return and clips at the full-scale peak.
+plan but above the 2.6 V that the ports table gave, which now reads 2.7 V. The fast servo holds IF
+10 to 88 mV under its return, where the fixed source of commit 980960d left it 0.54 to 0.78 V
+under it. The other rows are those of commit 980960d within 1 mV.
 
 The replica that biases M2 keeps it 0.105 V (slow_cold) to 0.131 V (fast_hot) above its saturation
 voltage at rest, and M1 keeps 0.094 V above its own at the full-scale peak at fast_hot, with the
@@ -163,7 +164,7 @@ are still over the 3 minutes a run that the plan allows.
 These runs are outside CI. Their results are kept here, failures too. Each is a schematic run with
 the extracted preamplifier, on the commit that its paragraph names.
 
-**Power-up** (`make powerup`, tt, commit ea6d97b). PD is held low and each supply ramps from
+**Power-up** (`make powerup`, tt, commit 9ba1eb0). PD is held low and each supply ramps from
 0 over 2 us, the other one 3.8 us later. A supply counts as up at 95% of its final value.
 
 | First supply | READY rises | READY before both supplies are up | 3.3 V controls high early | Triggers | VDDA when BIAS_OK rises |
@@ -174,20 +175,22 @@ the extracted preamplifier, on the commit that its paragraph names.
 The checked controls are ARM_H, TRACK_H, FILT_H and G_H[3:0]. The VDDA monitor in the bias block
 holds BIAS_OK low until VDDA passes its rising trip, which a DC sweep of the bias block put between
 2.837 and 2.853 V at tt, slow_cold and fast_hot and over 8 mismatch samples, with 46 to 52 mV of
-hysteresis. On commit 980960d, with kit buffers as the testbench's pin drivers, the run stopped
-with a timestep too small at a clock edge 6.25 us into a transient.
+hysteresis. The run gave the same figures on commit ea6d97b. On commit 980960d, with kit buffers as
+the testbench's pin drivers, it stopped with a timestep too small at a clock edge 6.25 us into a
+transient.
 
-**Gain code while awake** (`make codechange`, tt, commit 980960d). The channel wakes at code 0, and
+**Gain code while awake** (`make codechange`, tt, commit 9ba1eb0). The channel wakes at code 0, and
 G goes to 15 while READY is high and a 160 fC pulse is held. The code reaches the analog side only
-1.38 ns after PD goes high, never while READY is high. Only the three pulses trigger, the held pulse
-moves by 0.075 mV across the change and FAST by 0.70 mV, and a pulse after the change holds within
-0.78% of one before it (35.20 against 34.93 mV). After a sleep and a second wake the same pulse
-holds 2.83 times higher, 1.6% under the 1 + 15/8 = 2.875 of the code.
+1.52 ns after PD goes high, never while READY is high. Only the three pulses trigger, the held pulse
+moves by 0.075 mV across the change and FAST by 0.92 mV, and a pulse after the change holds within
+0.78% of one before it (35.19 against 34.92 mV). After a sleep and a second wake the same pulse
+holds 2.83 times higher, 1.5% under the 1 + 15/8 = 2.875 of the code.
 
-**Overload** (`make overload`, tt, gain code 0, commit 980960d). A 48 pC pulse, ten times full
+**Overload** (`make overload`, tt, gain code 0, commit 9ba1eb0; the same figures within 0.1% as on
+commit 980960d). A 48 pC pulse, ten times full
 scale, arrives 3.3 us after FILT_H rises, and 160 fC pulses follow every microsecond from 4 us on.
 Each is held and compared with the same pulse in a run without the overload. IN falls to 0.66 V and
-the discriminator stays high for 0.11 us after the overload.
+the discriminator stays high for 0.13 us after the overload.
 
 | Time after the overload | 1 us | 2 us | 3 us | 4 us | 5 us | 6 us | 7 us | 8 us | 10 us |
 |---|---|---|---|---|---|---|---|---|---|
@@ -198,8 +201,8 @@ so the slow copy passes a large part of the overload before it leaves saturation
 hold stage integrates through the dip, which leaves the 1.3% undershoot at 7 us. Before the slow
 servo (commit fe63506) the recovery took 3.7 us.
 
-**Overstress** (`make overstress`, fast_hot, 3.6 V, commit 980960d). Through a wake and a
-full-scale pulse, 166 of the 276 sg13_hv instances (each group of parallel preamplifier units
+**Overstress** (`make overstress`, fast_hot, 3.6 V, commit 9ba1eb0). Through a wake and a
+full-scale pulse, 177 of the 287 sg13_hv instances (each group of parallel preamplifier units
 counted once) saw more than the kit's 3.3 V between two of their terminals at some moment. Most are
 rail-to-rail gates at the full 3.6 V, which we accept as the specified supply range. The peaks above
 VDDA are:
@@ -213,7 +216,10 @@ VDDA are:
 - 3.70 V on the discriminator's second stage and 3.66 V on the preamplifier's gain cascodes, both
   at the wake.
 
-**Supply step** (`make supplystep`, tt, gain code 0, commit 980960d). The channel wakes, and VDDA
+These peaks are those of commit 980960d; the run on commit 9ba1eb0 gave the same worst terminal
+voltage (4.56 V), and its list of the others was not read again.
+
+**Supply step** (`make supplystep`, tt, gain code 0, commit 9ba1eb0, with the fast servo). The channel wakes, and VDDA
 rises by 10 mV and falls back by 10 mV, each with a 10 ns edge and each 1 us after a 160 fC pulse
 that is held across it. M2's gate line follows the step through its filter with a time constant of
 about 0.4 us, and IN follows it, so the detector takes a current of about 0.5 uA that the fast
@@ -221,11 +227,13 @@ shaper sees like a 20 fC charge.
 
 | Step | FAST excursion | Closest FAST came to VTH | Triggers | IN after 50 ns and 0.9 us | Held pulse, settled (largest) |
 |---|---|---|---|---|---|
-| +10 mV | +73.0 mV, 75% of the 98 mV margin | 29.4 mV under it | 0 | +1.56 and +8.83 mV | +0.131 mV, 0.38% (0.31 mV) |
-| -10 mV | -72.9 mV | 102.8 mV under it | 0 | -1.54 and -8.82 mV | -0.130 mV, -0.37% (-0.31 mV) |
+| +10 mV | +81.6 mV, 86% of the 94.9 mV margin | 11.5 mV under it | 0 | +1.56 and +8.83 mV | +0.131 mV, 0.38% (0.31 mV) |
+| -10 mV | -81.8 mV | 87.0 mV under it | 0 | -1.54 and -8.82 mV | -0.130 mV, -0.37% (-0.31 mV) |
 
-No trigger fires on either step, but a rise of about 13 mV would fire one at tt by linear scaling,
-so the gate filter is too short for finding P3 (`supply_step`). The pulse at the raised supply
+No trigger fires on either step, but a rise of about 11.6 mV would fire one at tt by linear scaling,
+so the gate filter is too short for finding P3 (`supply_step`). With the fixed source of commit
+980960d the rise took 73.0 mV of a 98 mV margin; IN moves as before, so the fast servo passes
+somewhat more of the slow input current to FAST. The pulse at the raised supply
 holds 35.41 mV against 34.90 mV before the step (+1.4%), which this run does not separate from the
 drift after the wake.
 
