@@ -37,6 +37,10 @@ IAC15 0 IN15 dc 0 ac 1
 XCODE15 IN15 HIGH HIGH HIGH HIGH HIGH VDDA VDDD rig_preamp
 
 .control
+* Where Newton, gmin and source stepping fail, the transient that finds the operating point takes
+* 10 ns steps, because the 100 ns default stops on the input loop with a timestep too small. It
+* runs 30 us, so the fast cell's servo settles from zero through its 3.6 us gate filter.
+optran 1 1 1 10n 30u 0
 ac dec 20 1meg 100meg
 meas ac zin_code0_ohm find vm(in0) at=10meg
 meas ac zin_code15_ohm find vm(in15) at=10meg
