@@ -542,3 +542,15 @@ def test_loopbreak_refuses_a_pin_off_the_net_or_a_missing_instance():
         loopbreak.cut(netlist, "amp", [("SUM", ["XM9:2"])])
     with pytest.raises(ValueError, match="no .subckt"):
         loopbreak.cut(netlist, "other", [("SUM", ["XM1:2"])])
+
+
+def test_characteristics_read_bounds_and_refuse_a_garbled_file(tmp_path):
+    from measure import characteristics
+    config = tmp_path / "limits.toml"
+    config.write_text('[[spec]]\nname = "fast_enc"\nfigure = "enc.enc_fc"\nmax = 2.0\n'
+                      '[[spec]]\nname = "trigger_right_after_ready"\nfigure = "wakeup.x"\nmin = 1\nmax = 1\n')
+    bounds = characteristics.limits([str(config)])
+    assert bounds == {"fast_enc": "at most 2", "trigger_right_after_ready": "at least 1, at most 1"}
+    config.write_text("[[spec]\nname = ")
+    with pytest.raises(MeasureError):
+        characteristics.limits([str(config)])

@@ -24,39 +24,45 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit f6fec0e (`make check`, every corner, 8
+Figures from the whole sign-off of a clean clone of commit 13ebca6 (`.ci/run`, every corner, 8
 mismatch samples where a row has samples), unless the row says otherwise. The sign-off ended
-SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the rows of
-`signoff/pending` failing. The preamplifier is simulated from its extracted layout (capacitance
-only) in every channel bench; every other block is simulated from its schematic with estimated wire
-loads.
+SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the row of
+`signoff/pending` failing, and caught all four planted faults. The preamplifier is simulated from
+its extracted layout (capacitance only) in every channel bench; every other block is simulated from
+its schematic with estimated wire loads. `doc/datasheet.rst` has the same figures as a table over
+the corners, with the curves.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in all 24 runs | trigger, every corner, 8 samples | met |
-| threshold_over_noise | 5 sigma | 22.4 sigma worst (fast_hot), 22.4 to 30.7 | trigger, every corner, 8 samples | met |
-| fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.23 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
+| threshold_over_noise | 5 sigma | 21.5 to 24.3 sigma at tt, 19.3 sigma worst (fast_hot) | trigger, every corner, 8 samples | met |
+| fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.21 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 196 to 210 ohm at tt, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
-| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.28 to 0.53% at slow_cold, 0.23 to 0.34% at fast_hot | gaincode, every corner, 8 samples | met |
+| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.53% worst | gaincode, every corner, 8 samples | met |
 | slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
 | wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 1.5% at tt, 0.12% at slow_cold, 3.9% at fast_hot | wakeup, every corner | met |
+| wakeup_settled | 5% | 1.1% at tt, 0.37% at slow_cold, 3.5% at fast_hot | wakeup, every corner | met |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
-| trigger_right_after_ready (own row) | 1 pulse | 0 at every corner | wakeup, every corner | open |
-| power_active | 5 mW | 3.60 mW (code 15), 2.65 mW at code 0 | power, tt | met |
-| power_down_current | 2 uA | 0.64 uA at tt and 85 C, 1.23 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
-| function_typical, function_corners | 0 errors | 0 at every corner (ratio 9.88 at tt) | channel, every corner | met |
-| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 114.4, 65.7 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
+| trigger_right_after_ready (own row) | 1 pulse | 1 at every corner | wakeup, every corner | met |
+| power_active | 5 mW | 3.84 mW (the larger of codes 0 and 15) | power, tt | met |
+| power_down_current | 2 uA | 0.64 uA at tt and 85 C, 1.22 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
+| function_typical, function_corners | 0 errors | 0 at every corner | channel, every corner | met |
+| phase margins (input, fast, slow, bias) | 45 deg | 59.2, 115.5, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
+| fast servo margin, awake and wake mode (own rows) | 45 deg | 85.8 and 59.5 deg at tt; worst 81.2 and 58.6 deg (fast_hot) | stability, every corner | met |
+| slow servo margin, awake (own row) | 45 deg | 60.3 deg at tt, 60.1 deg worst | stability, every corner | met |
+| slow servo margin, wake mode (own row) | 45 deg | 43.3 deg at tt, 45.5 at slow_cold, 40.3 at fast_hot | stability, every corner | open |
+| model_agreement | 3% | 1.48% at tt, 1.35% at slow_cold, 0.81% at fast_hot | model, every corner | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | seqbench (Icarus, N_WAKE 3, 4, 6, 9) | met |
+| logic_routed and slacks | 0 violations, 0 ns | 0 violations; setup 9.25 and 9.68 ns, hold 0.391 and 0.119 ns (slow, fast Liberty) | seqflow | met |
 | preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
-| model_agreement, logic rows | | not built yet | | open |
 
-The stretch rows gate nothing: ENC reaches 0.99 to 1.23 fC against the stretch 1 fC, and the
-wake-up 1.85 us against 1 us. IS sits within -2.4 to +3.8 mV of its return at codes 0 and 15 in
-every sample and IF 0.19 to 0.79 V under its own (gaincode and trigger benches of the same run).
-The power bench now reads the sleep current from the sleep operating point, and its pin drivers no
-longer draw from VDDD, so the sleep figures are lower than the 1.32 and 1.80 uA of the earlier
-bench. The trigger, noise, input-impedance, gain-code and stability benches still reach some
-operating points only through the transient fallback (`operating_point`).
+The stretch rows gate nothing: ENC reaches 1.00 to 1.21 fC against the stretch 1 fC, and the
+wake-up 1.85 us against 1 us. In every sample of the trigger bench IF sits 56 mV under to 40 mV
+over its return at code 0 and 175 mV under to 55 mV over it at code 15, NDC at 2.03 to 2.20 V, and
+the fast amplifier's pair device 0.54 to 0.71 V above its saturation voltage at both codes. IS sits
+within -2.4 to +3.8 mV of its return at codes 0 and 15 in every sample of the gain-code bench. The
+trigger, noise, input-impedance, gain-code and stability benches still reach some operating points
+only through the transient fallback (`operating_point`).
 
 Rows marked open are listed, with their reasons, in `signoff/pending`.
 
@@ -134,30 +140,53 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit f6fec0e took 16 minutes on 8 cores and 112 CPU-minutes (user and
-system time of `.ci/run` by `/usr/bin/time`, the build included), within the 150 CPU-minutes that
-the project allows itself. The minutes of each bench are the wall times of its runs, each a
-single-threaded ngspice on its own core, summed from the run folders of that sign-off; nothing else
-ran on the machine meanwhile.
+The clean-clone run of commit 13ebca6 on this 8-core machine took 22.3 minutes and 134.5
+CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), within the
+150 CPU-minutes that the project allows itself but over the 100 that it aims at (`cpu_budget`). The
+minutes of each bench are the wall times of its runs, each a single-threaded ngspice or tool on its
+own core, summed from the run folders of that sign-off; nothing else ran on the machine meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 37.2 | 1.55 |
-| wakeup | 3 | 17.5 | 5.8 |
-| power | 4 | 14.7 | 3.7 |
-| channel | 3 | 10.8 | 3.6 |
-| trigger | 24 (3 corners, 8 samples) | 10.1 | 0.42 |
-| trigger under the planted fault | 24 | 6.9 | 0.29 |
-| enc | 9 (3 corners, 3 temperatures) | 5.1 | 0.56 |
-| stability | 3 | 3.6 | 1.2 |
+| gaincode | 24 (3 corners, 8 samples) | 41.6 | 1.73 |
+| trigger | 24 (3 corners, 8 samples) | 17.4 | 0.72 |
+| wakeup | 3 | 17.4 | 5.8 |
+| power | 4 | 14.0 | 3.5 |
+| channel | 3 | 11.7 | 3.9 |
+| trigger under the planted fault | 24 | 11.0 | 0.46 |
+| enc | 9 (3 corners, 3 temperatures) | 5.2 | 0.58 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 4.9 | 0.55 |
+| stability | 3 | 4.5 | 1.5 |
 | linearity | 3 | 2.8 | 0.92 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 1.7 | 0.19 |
-| zin | 9 (3 corners, 3 temperatures) | 1.1 | 0.12 |
+| model | 3 | 2.4 | 0.79 |
+| model under the planted fault | 1 | 1.6 | 1.6 |
+| zin | 9 (3 corners, 3 temperatures) | 1.3 | 0.14 |
+| seqflow | 1 | 0.9 | 0.9 |
+| seqbench, and under the planted fault | 2 | under 0.1 | |
 
-Two changes took the sign-off from 202 to 112 CPU-minutes: the merged extraction of the
-preamplifier above, and a power bench that reads the sleep current over two clock periods from the
-sleep operating point instead of 10 us into a second sleep. The wake-up, power and channel benches
-are still over the 3 minutes a run that the plan allows.
+Against the run of commit f6fec0e (112 CPU-minutes) the model, the flow and the servo loops of the
+stability bench are new, and the trigger, noise and input-impedance benches take longer where they
+reach their operating point through the 30 us transient fallback that the fast servo needs. The
+wake-up, power and channel benches are still over the 3 minutes a run that the plan allows.
+
+### Behavioural model
+
+`model/channel.va` holds the preamplifier and both shapers in Verilog-A for OpenVAF, linear and
+continuous-time: the input loop as a resistance and an inductance, the mirror's gain 1 + G/8 with
+its pole pair, the two copies with their output conductance, and each shaper's RC cell and CR-RC
+sections (four for the slow one, with a pole-zero). The `model` bench takes every parameter at
+the corner from block simulations of the preamplifier and shapers, then holds 160 fC through the
+model and through the transistors. `model/README.md` gives the equations, the fits and the records
+made with the model (full linearity at every gain code, pile-up against rate).
+
+### Logic
+
+The sequencer is checked against a clock-edge model written apart from the RTL (`rtl/seqbench.py`
+in Icarus, at N_WAKE 3, 4, 6 and 9, with directed cases and 2000 random cycles), and a reset test
+fails on any unknown output after PD or BIAS_OK. `flow/seqflow.py` takes it through the kit's stock
+OpenROAD flow and times it at the slow and fast Liberty corners, one corner a session, with a 5%
+derate. An N_WAKE under 3, which would never raise FILT_H, stops synthesis and simulation at
+elaboration.
 
 ## Recorded runs
 
@@ -236,6 +265,16 @@ so the gate filter is too short for finding P3 (`supply_step`). With the fixed s
 somewhat more of the slow input current to FAST. The pulse at the raised supply
 holds 35.41 mV against 34.90 mV before the step (+1.4%), which this run does not separate from the
 drift after the wake.
+
+**On the model** (`make model-linearity` and `make model-pileup`, tt, commit c46806c). Both run the
+fitted Verilog-A preamplifier and slow shaper with the transistor bias and track-and-hold;
+`model/README.md` has the tables. Over 0 to the full scale of every gain code (4.8 pC / (1 + G/8))
+the nonlinearity is 0.018 to 0.021% FS, which is the track-and-hold's alone since the model is
+linear, and the gains over the 16 codes deviate from a straight line by 0.37% at most (2.833 times
+code 0 at code 15). A 160 fC pulse after regularly spaced 160 fC pulses holds within 0.06% up to
+300 kHz, +1.1% at 1 MHz and +9.1% at 2 MHz against its own baseline. With Poisson arrivals over the
+20 us before it (10 trials a rate), 1 of 10 trials at 100 kHz and 7 of 10 at 1 MHz are more than
+1% off, where an earlier pulse lands within a few hundred nanoseconds of the measured one.
 
 **Crossings** (`make crossings`, commit 980960d; the channel bench at the two ff, 85 C crossings
 on commit ea6d97b, because with the kit buffers of 980960d as pin drivers both runs stopped at a
@@ -322,14 +361,15 @@ gain-code half of the target, the discriminator's offset and the OUTQ pedestal w
 |---|---|
 | `cells/` | xschem leaf cells: preamp, bias, shaper_fast, shaper_slow, discri, trackhold, lvlup, lvldn |
 | `netlist/` | hand-written SPICE above them: `frontend` (every analog block) and `channel` (the top) |
-| `rtl/` | the wake-up sequencer in SystemVerilog, and its build rules |
-| `flow/` | Yosys synthesis of the sequencer and the writer of its transistor netlist |
+| `rtl/` | the wake-up sequencer in SystemVerilog, its clock-edge model, testbench and reset test, and its build rules |
+| `flow/` | Yosys synthesis of the sequencer, the writer of its transistor netlist, and its OpenROAD flow |
+| `model/` | the Verilog-A model of the preamplifier and shapers, with its notes |
 | `benches/` | one ngspice deck a bench, the shared test bed, and the recorded runs |
 | `measure/` | Python that the benches run after ngspice, with its tests in `tests/` |
 | `layout/` | the Magic script of the preamplifier, its GDS finishing step and its picture |
 | `signoff/` | the sign-off configurations, the copied limits and the open items |
 | `tests/` | pytest tests of the measurement and build code, and the planted faults |
-| `doc/` | the design review and the design failures |
+| `doc/` | the datasheet with its curves, the design review and the design failures |
 
 ## Use
 
@@ -342,9 +382,11 @@ The tests and the whole sign-off, as CI runs them:
     make check
 
 Both build everything they need from source (xschem netlists of the cells, the sequencer through
-Yosys, the loop cuts of the stability bench, the preamplifier's layout through Magic). They need
-ngspice 45, xschem, Yosys, Magic, Python 3 with numpy, scipy, pytest and KLayout's Python module,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `make
+Yosys, the loop cuts of the stability bench, the preamplifier's layout through Magic, the model
+through OpenVAF). They need ngspice 45, xschem, Yosys, Magic, Icarus Verilog, OpenROAD with its
+flow scripts in `$FLOW_HOME`, OpenVAF, Python 3 with numpy, scipy, matplotlib, pytest and KLayout's
+Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this
+workplace. `make
 check` signs off `signoff/preamp.toml` (the drawn preamplifier alone) and `signoff/channel.toml`
 (the channel). `signoff` judges every figure against the specification. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts that are not
