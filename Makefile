@@ -18,7 +18,7 @@ CUT_shaper_slow := SUM=XM1:2 IS=XMSA:2,XMHA:2
 LOOPS := preamp bias shaper_fast shaper_slow
 LOOP_NETLISTS := $(LOOPS:%=build/cells/%_loop.spice)
 
-.PHONY: all cells loops pex model model-linearity model-pileup typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep datasheet-curves mismatch crossings layout preamp-signoff
+.PHONY: all cells loops pex model model-linearity model-pileup typical test check signoff clean powerup overstress headroom codechange overload supplystep wakeup-samples readysweep datasheet-curves datasheet-table mismatch crossings layout preamp-signoff
 
 all: cells loops logic layout pex model
 
@@ -155,6 +155,11 @@ model-linearity: build/.setup all
 
 model-pileup: build/.setup all
 	signoff sim benches/model_records.toml model_pileup --corner tt
+
+# The datasheet's characteristics from the values of the last whole sign-off in build/
+datasheet-table:
+	python3 -m measure.characteristics build/signoff/channel/spec/values.csv doc/characteristics.rst \
+		--source "the whole sign-off in build/signoff/channel"
 
 CROSSINGS := ss_hot_low ff_cold_high low_logic ss_cold_bcs ff_hot_wcs ff_hot_low
 CROSSING_BENCHES := zin enc linearity stability channel trigger
