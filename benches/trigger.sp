@@ -29,6 +29,8 @@ let if_ndc = 1000 * (v(xfe.if) - v(xfe.xsf.ndc))
 echo "if_ndc_code0_mv = $&if_ndc"
 let ndc = v(xfe.xsf.ndc)
 echo "ndc_code0_v = $&ndc"
+let vb2_settled = 1000 * (v(xfe.xpre.vb2f) - v(xfe.xpre.vb2))
+echo "vb2f_vb2_mv = $&vb2_settled"
 let pair_margin = 1000 * (v(xfe.xsf.d2) - v(xfe.xsf.tail) - @n.xfe.xsf.xm2.nsg13_hv_nmos[vdss])
 echo "pair_margin_code0_mv = $&pair_margin"
 noise v(xfe.fast) IAC dec 20 1k 1G
