@@ -334,9 +334,14 @@ Before the fast servo (commit 9a8486b) the pulse right after READY triggered in 
 signoff/channel.toml trigger --corner tt --samples 200` on commit 9a8486b). The 50 fC pulse fired
 and the 15 fC pulse stayed quiet in all 200 samples, and the threshold stood 22.8 to 31.9 sigma over
 the noise. Before any trim, FAST's baseline spread from 1.172 to 1.198 V (sigma 3.6 mV), so the
-margin to the 1.29 V threshold was 92 to 118 mV, and IF sat 0.06 to 0.81 V under its return. The
-gain-code half of the target, the discriminator's offset and the OUTQ pedestal were not run
-(`mismatch_200`).
+margin to the 1.29 V threshold was 92 to 118 mV, and IF sat 0.06 to 0.81 V under its return (before
+the fast servo). The gain-code half (`signoff sim signoff/channel.toml gaincode --corner tt
+--samples 200`, commit 8eefb99, with the fast servo) met the 2% in all 200 samples: the worst
+deviation from the linear fit over the codes was 0.15 to 0.66% (sigma 0.09%), the held 0.8 pC at
+code 0 spread from 166 to 179 mV (sigma 2.5 mV, 1.5%) before any trim, code 15 gave 2.80 to 2.87
+times code 0 (sigma 0.014), and IS sat within -3.6 to +5.3 mV of its return. The trigger half was
+not run again with the fast servo, and the discriminator's own offset and the OUTQ pedestal spread
+were not run (`mismatch_200`).
 
 ## Ports
 
