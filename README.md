@@ -24,8 +24,9 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit 13ebca6 (`.ci/run`, every corner, 8
-mismatch samples where a row has samples), unless the row says otherwise. The sign-off ended
+Figures from the whole sign-off of a clean clone of commit f373666 (`.ci/run`, every corner, 8
+mismatch samples where a row has samples), unless the row says otherwise; the clean-clone run of
+commit 13ebca6 before it, with the same circuit, gave the same figures. The sign-off ended
 SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the row of
 `signoff/pending` failing, and caught all four planted faults. The preamplifier is simulated from
 its extracted layout (capacitance only) in every channel bench; every other block is simulated from
@@ -140,28 +141,29 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit 13ebca6 on this 8-core machine took 22.3 minutes and 134.5
-CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), within the
-150 CPU-minutes that the project allows itself but over the 100 that it aims at (`cpu_budget`). The
-minutes of each bench are the wall times of its runs, each a single-threaded ngspice or tool on its
-own core, summed from the run folders of that sign-off; nothing else ran on the machine meanwhile.
+The clean-clone run of commit f373666 on this 8-core machine took 20.7 minutes and 128.5
+CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included; 22.3 minutes
+and 134.5 CPU-minutes for commit 13ebca6), within the 150 CPU-minutes that the project allows
+itself but over the 100 that it aims at (`cpu_budget`). The minutes of each bench are the wall
+times of its runs, each a single-threaded ngspice or tool on its own core, summed from the run
+folders of that sign-off; nothing else ran on the machine meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 41.6 | 1.73 |
-| trigger | 24 (3 corners, 8 samples) | 17.4 | 0.72 |
-| wakeup | 3 | 17.4 | 5.8 |
-| power | 4 | 14.0 | 3.5 |
-| channel | 3 | 11.7 | 3.9 |
-| trigger under the planted fault | 24 | 11.0 | 0.46 |
-| enc | 9 (3 corners, 3 temperatures) | 5.2 | 0.58 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 4.9 | 0.55 |
-| stability | 3 | 4.5 | 1.5 |
-| linearity | 3 | 2.8 | 0.92 |
-| model | 3 | 2.4 | 0.79 |
-| model under the planted fault | 1 | 1.6 | 1.6 |
+| gaincode | 24 (3 corners, 8 samples) | 42.6 | 1.77 |
+| trigger | 24 (3 corners, 8 samples) | 17.3 | 0.72 |
+| wakeup | 3 | 15.9 | 5.3 |
+| power | 4 | 13.1 | 3.3 |
+| trigger under the planted fault | 25 | 9.8 | 0.39 |
+| channel | 3 | 9.4 | 3.1 |
+| enc | 9 (3 corners, 3 temperatures) | 5.2 | 0.57 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 4.2 | 0.46 |
+| stability | 3 | 3.9 | 1.3 |
+| linearity | 3 | 3.7 | 1.2 |
+| model | 3 | 2.0 | 0.67 |
+| model under the planted fault | 1 | 1.5 | 1.5 |
 | zin | 9 (3 corners, 3 temperatures) | 1.3 | 0.14 |
-| seqflow | 1 | 0.9 | 0.9 |
+| seqflow | 1 | 0.8 | 0.8 |
 | seqbench, and under the planted fault | 2 | under 0.1 | |
 
 Against the run of commit f6fec0e (112 CPU-minutes) the model, the flow and the servo loops of the
