@@ -26,6 +26,15 @@ def run_folder(root, config, bench, corner="tt"):
     return path
 
 
+def dress(axis, xlabel, ylabel, title, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    if legend:
+        axis.legend()
+
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -45,11 +54,8 @@ def pulses(curves, path):
         v = curves[name][1]
         base = events.value_at(t, v, arrival - scenario.BASELINE_LEAD)
         axis.plot(x, (v[window] - base) * 1e3, label=label)
-    axis.set_xlabel("time after the charge (ns)")
-    axis.set_ylabel("change from baseline (mV)")
-    axis.set_title("160 fC at gain code 0, tt, schematic with extracted preamplifier", fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend()
+    dress(axis, "time after the charge (ns)", "change from baseline (mV)",
+          "160 fC at gain code 0, tt, schematic with extracted preamplifier")
     save(figure, path)
 
 
@@ -106,11 +112,7 @@ def gain_codes(folder, path):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(codes, amplitudes / amplitudes[0], "o", label="held, against code 0")
     axis.plot(codes, 1 + codes / 8, "-", label="1 + G/8")
-    axis.set_xlabel("gain code G")
-    axis.set_ylabel("relative gain")
-    axis.set_title("Charge gain over the 16 codes, 0.8 pC, tt", fontsize=9)
-    axis.grid(alpha=0.3)
-    axis.legend()
+    dress(axis, "gain code G", "relative gain", "Charge gain over the 16 codes, 0.8 pC, tt")
     save(figure, path)
 
 
@@ -134,11 +136,9 @@ def enc_against_detector(values_csv, path):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(capacitance, enc, "o-")
     axis.axhline(2.0, color="grey", linestyle="--", linewidth=1)
-    axis.set_xlabel("detector capacitance (pF)")
-    axis.set_ylabel("ENC (fC rms)")
-    axis.set_title("Fast-path ENC from .noise, gain code 0, tt, 27 C", fontsize=9)
     axis.set_ylim(bottom=0)
-    axis.grid(alpha=0.3)
+    dress(axis, "detector capacitance (pF)", "ENC (fC rms)", "Fast-path ENC from .noise, gain code 0, tt, 27 C",
+          legend=False)
     save(figure, path)
 
 
