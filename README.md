@@ -143,7 +143,8 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 The clean-clone run of commit f373666 on this 8-core machine took 20.7 minutes and 128.5
 CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included; 22.3 minutes
-and 134.5 CPU-minutes for commit 13ebca6), within the 150 CPU-minutes that the project allows
+and 134.5 CPU-minutes for commit 13ebca6, 19.4 minutes and 117.9 CPU-minutes for commit bf77017,
+which changes only documents and a plotting helper), within the 150 CPU-minutes that the project allows
 itself but over the 100 that it aims at (`cpu_budget`). The minutes of each bench are the wall
 times of its runs, each a single-threaded ngspice or tool on its own core, summed from the run
 folders of that sign-off; nothing else ran on the machine meanwhile.
