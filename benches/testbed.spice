@@ -19,8 +19,8 @@ RTH VTH0 VTH 1k
 * CLOCK, RELEASE AND STROBES
 * Bench levels ahead of the pin drivers. Strobes in series add up, so one chain gives a HOLD
 * with several pulses.
-.subckt clock CLKS
-VCLK CLKS 0 pulse(0 {vddd} 50n 1n 1n 99n 200n)
+.subckt clock CLKS delay=50n
+VCLK CLKS 0 pulse(0 {vddd} {delay} 1n 1n 99n 200n)
 .ends
 
 .subckt release PDS t=0.2u

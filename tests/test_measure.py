@@ -3,6 +3,7 @@ import pytest
 
 from measure import events, fits, loop, noise, scenario
 from measure import bench_channel, bench_overload, bench_readysweep, bench_stability, bench_supplystep, bench_trigger, bench_wakeup
+from measure import bench_wakeup_ramp
 from measure.wave import MeasureError, emit, load, load_complex
 
 
@@ -307,6 +308,66 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
         bench_wakeup.evaluate(wakeup_data(lead=300e-9))
     with pytest.raises(MeasureError, match="clock period"):
         bench_wakeup.evaluate(wakeup_data(lead=-50e-9))
+
+
+# WAKE-UP AFTER A SUPPLY RAMP
+
+def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0):
+    t = np.arange(0, 6.9e-6, 1e-9)
+    ready_at = release + 1.65e-6
+    after, settled = ready_at + 100e-9, release + 5e-6
+    vdda = np.clip((t - 0.05e-6) / 0.5e-6, 0, 1) * 3.3
+    pd = np.where(t < release, 1.2, 0.0)
+    ready = np.where(t >= ready_at, 1.2, 0.0)
+    _, hold = square([(after + 100e-9, after + 500e-9), (settled + 100e-9, settled + 500e-9)], stop=6.9e-6)
+    outq = np.full_like(t, 1.6)
+    outq[(t > after + 50e-9) & (t < after + 500e-9)] += after_mv * 1e-3
+    outq[(t > settled + 50e-9) & (t < settled + 500e-9)] += settled_mv * 1e-3
+    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    ndc = np.full_like(t, 1.9)
+    return {"vdda": (t, vdda), "pd": (t, pd), "trig": (t, np.zeros_like(t)), "ready": (t, ready),
+            "outq": (t, outq), "hold": (t, hold), "q_after": (t, monitor(after)),
+            "q_settled": (t, monitor(settled)), "is": (t, ndc + 0.004), "ndc": (t, ndc)}
+
+
+def reference_data(held_mv=30.0):
+    t = np.arange(0, 1.6e-6, 1e-9)
+    arrival = 1.01e-6
+    track = np.where(t < arrival + 100e-9, 1.2, 0.0)
+    outq = np.where(t > arrival + 50e-9, 1.6 + held_mv * 1e-3, 1.6)
+    return {"track": (t, track), "outq": (t, outq), "q": (t, np.exp(-((t - arrival) ** 2) / (2 * 2.1e-9 ** 2)))}
+
+
+def test_ramp_wake_runs_from_release_and_reads_the_cell():
+    figures = bench_wakeup_ramp.evaluate(ramp_data())
+    assert figures["wake_us"] == pytest.approx(1.85, abs=0.01)
+    assert figures["release_after_supply_us"] == pytest.approx(0.775, abs=0.01)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["is_ndc_at_ready_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_ramp_wake_error_in_either_direction():
+    assert bench_wakeup_ramp.evaluate(ramp_data(after_mv=15.0))["error_pct"] == pytest.approx(50.0, rel=1e-2)
+    assert bench_wakeup_ramp.evaluate(ramp_data(after_mv=45.0))["error_pct"] == pytest.approx(50.0, rel=1e-2)
+
+
+def test_ramp_wake_settled_pulse_against_the_awake_path_in_either_direction():
+    assert bench_wakeup_ramp.evaluate_reference(reference_data(30.0), 15.0)["settled_error_pct"] == pytest.approx(50.0, rel=1e-2)
+    assert bench_wakeup_ramp.evaluate_reference(reference_data(15.0), 30.0)["settled_error_pct"] == pytest.approx(100.0, rel=1e-2)
+    assert bench_wakeup_ramp.evaluate_reference(reference_data(30.0), 30.0)["amp_reference_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_ramp_wake_refuses_a_release_on_the_ramp_and_a_dead_reference():
+    with pytest.raises(MeasureError, match="before VDDA was up"):
+        bench_wakeup_ramp.evaluate(ramp_data(release=0.4e-6))
+    with pytest.raises(MeasureError, match="no held amplitude"):
+        bench_wakeup_ramp.evaluate_reference(reference_data(0.0), 30.0)
+
+
+def test_ramp_wake_without_its_data_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="missing"):
+        bench_wakeup_ramp.main()
 
 
 # PULSE AFTER READY
