@@ -23,8 +23,10 @@ XQ2 IN anode q=1.6p t0={t_large}
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
 .control
+* A largest step of 0.3 ns: at 0.4 ns the run at tt stopped with a timestep too small at the rising
+* clock edge 0.35 us after the release, naming PD
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
-tran 0.2n 5.6u 0 0.4n
+tran 0.2n 5.6u 0 0.3n
 wrdata channel.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
 .endc
 .end

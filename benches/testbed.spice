@@ -129,7 +129,7 @@ COUT OUTQ 0 5p
 * FAST-PATH RIG
 * What the trigger, noise and input-impedance rows need: bias, preamplifier, fast shaper and
 * discriminator, awake and armed, with the 3.3 V controls through level shifters. The slow copy
-* drains through the slow cell's R1 (about 200 kohm) into a source at its DC return (about 1.9 V)
+* drains through the slow cell's R1 (about 200 kohm) into a source at its DC return (about 2.1 V)
 * with the cell's source current, and the unused bias outputs into diodes the size of the blocks'
 * input diodes.
 .subckt rig_fast IN GS0 GS1 GS2 GS3 DISC_H VDDA VDDD
@@ -142,7 +142,7 @@ XCEN VDDD BIAS_EN_H VDDD VDDA 0 ctl
 XCFILT VDDD FILT_H VDDD VDDA 0 ctl
 XBIAS VREF BIAS_EN_H FILT_H IBP IBF IBS IBD IBT VREFF VHALF BIAS_OK_H VDDA 0 bias
 XPRE IN G_H0 G_H1 G_H2 G_H3 IBP FILT_H BIAS_EN_H IF IS VDDA 0 preamp
-VIS NDCS 0 1.9
+VIS NDCS 0 2.1
 IIS 0 IS 25u
 RIS IS NDCS 200k
 XDS IBS IBS 0 0 sg13_hv_nmos w=8u l=2u ng=4

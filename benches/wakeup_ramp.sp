@@ -10,6 +10,11 @@ Wake-up after a supply ramp from 0 V with PD high, against the awake slow path
 .param t_up=0.05u t_ramp=0.5u t_wake=1.3u t_ready=1.65u
 .param t_after={t_wake+t_ready+0.1u} t_settled={t_wake+5u}
 
+* The channel and the awake slow path are simulated one after the other, each in its own
+* transient, so that neither is carried through the other's run.
+.param part=1
+
+.if (part == 1)
 * CHANNEL FROM 0 V
 VDDA VDDA 0 pwl(0 0 {t_up} 0 {t_up+t_ramp} {vdd})
 VDDD VDDD 0 pwl(0 0 {t_up} 0 {t_up+t_ramp} {vddd})
@@ -25,9 +30,10 @@ XQA IN anode q=160f t0={t_after}
 XQS IN anode q=160f t0={t_settled}
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
+.else
 * AWAKE SLOW PATH
-* Bias, preamplifier, slow shaper and track-and-hold on their own supplies, from their operating
-* point in the wake mode; FILT_H rises at 10 ns and the reference pulse comes 1 us later.
+* Bias, preamplifier, slow shaper and track-and-hold, from their operating point in the wake mode;
+* FILT_H rises at 10 ns and the reference pulse comes 1 us later.
 .param t_reference=1.01u
 VDDAR VDDAR 0 {vdd}
 VDDDR VDDDR 0 {vddd}
@@ -35,13 +41,20 @@ VTRKR TRACKR 0 pwl(0 {vddd} {t_reference+hold_delay} {vddd} {t_reference+hold_de
 VFILR FILR 0 pwl(0 0 10n 0 11n {vddd})
 CDETR INR 0 20p
 XQR INR anode q=160f t0={t_reference}
-XSLOW INR GS GS GS GS TRACKR FILR OUTQR VDDAR VDDDR rig_slow
+VGR GSR 0 0
+XSLOW INR GSR GSR GSR GSR TRACKR FILR OUTQR VDDAR VDDDR rig_slow
+.endif
 
 .control
 optran 1 1 1 10n 10u 0
-save v(vdda) v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xqa.mon) v(xqs.mon) v(xrig.xch.xfe.is) v(xrig.xch.xfe.xss.ndc) v(trackr) v(outqr) v(xqr.mon)
+save v(vdda) v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xqa.mon) v(xqs.mon) v(xrig.xch.xfe.is) v(xrig.xch.xfe.xss.ndc)
 tran 0.2n 6.9u 0 0.4n
 wrdata wakeup_ramp.txt v(vdda) v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xqa.mon) v(xqs.mon) v(xrig.xch.xfe.is) v(xrig.xch.xfe.xss.ndc)
+
+alterparam part=2
+reset
+save v(trackr) v(outqr) v(xqr.mon)
+tran 0.2n 1.6u 0 1n
 wrdata wakeup_ramp_reference.txt v(trackr) v(outqr) v(xqr.mon)
 .endc
 .end

@@ -38,11 +38,13 @@ settled at FILT_H at slow_cold; hold loop about 1
 us} 2070 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 90 0 0 {name=MPS w=10u l=4u ng=5 model=sg13_hv_pmos spiceprefix=X m=1}
 T {25 uA into IS, 5 units} 1475 65 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 90 0 0 {name=MPFS w=2u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-T {follower bias 5 uA} 3015 65 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 90 0 0 {name=MPFS w=8u l=4u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
+T {follower bias 20 uA, twice what R1
+draws with IS at VSSA, so NDC comes
+up at the wake before the source does} 3015 65 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 330 0 0 {name=MPF w=16u l=1u ng=4 model=sg13_hv_pmos spiceprefix=X m=1}
 T {DC return follower from VREFF,
-about 1.86 V like the fast one:
+2.0 to 2.2 V like the fast one:
 the servo pair and the slow copy
 stay saturated} 3015 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3580 330 0 0 {name=CDC w=25u l=25u model=cap_cmim spiceprefix=X m=1}
@@ -187,7 +189,7 @@ B 4 1950 1890 4660 2890 {dash=8 fill=0}
 T {INTEGRATORS, DIFFERENTIATOR AND FEEDBACK} 1970 1905 0 0 0.4 0.4 {}
 B 4 -360 2970 400 3490 {dash=8 fill=0}
 T {FILT_H AND BIAS_EN_H COMPLEMENTS} -340 2985 0 0 0.4 0.4 {}
-B 4 480 2970 1500 3250 {dash=8 fill=0}
+B 4 480 2970 1500 3490 {dash=8 fill=0}
 T {SLEEP SWITCHES} 500 2985 0 0 0.4 0.4 {}
 B 4 1580 2970 2500 3250 {dash=8 fill=0}
 T {WIRE LOADS} 1600 2985 0 0 0.4 0.4 {}
@@ -484,3 +486,15 @@ C {lab_pin.sym} 2100 3080 0 1 {name=l103 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2100 3200 0 1 {name=l104 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2300 3080 0 1 {name=l105 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 2300 3200 0 1 {name=l106 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 3380 0 0 {name=MSD w=1u l=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {in sleep ties NDC, and through R1
+IS, to VREFF: every wake starts
+from one state, 0.8 to 1 V under
+the return} 817 3355 0 0 0.2 0.2 {}
+N 670 3350 670 3320 {lab=NDC}
+N 670 3410 670 3440 {lab=VREFF}
+N 670 3380 750 3380 {lab=VSSA}
+C {lab_pin.sym} 670 3320 0 1 {name=l107 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 670 3440 0 1 {name=l108 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 630 3380 0 0 {name=l109 sig_type=std_logic lab=EN_L}
+C {lab_pin.sym} 750 3380 0 1 {name=l110 sig_type=std_logic lab=VSSA}

@@ -397,3 +397,9 @@ of a clean clone (findings R1 to R8), and the repairs proposed for them by hand 
      - Not made yet: the filter is to be sized for code 15 at that corner.
      - ``supply_step`` in ``signoff/pending``
 
+   * - 51
+     - After a ramp from 0 V, IS and NDC rest near VSSA, the slow servo's wake pair starves and
+       the first pulse after READY holds 80% low.
+     - serious
+     - NDC and IS tied to VREFF in sleep, NDC follower at 20 uA.
+     - the ``wakeup_ramp`` rows

@@ -1,7 +1,7 @@
 import os
 
 from measure import events, scenario
-from measure.bench_wakeup import CLOCK_PERIOD, release_and_ready
+from measure.bench_wakeup import CLOCK_PERIOD, TRIG_WINDOW, release_and_ready
 from measure.wave import MeasureError, emit, load
 
 SUPPLY_UP = 0.95    # a supply counts as up at this fraction of its final value
@@ -9,7 +9,7 @@ SUPPLY_UP = 0.95    # a supply counts as up at this fraction of its final value
 
 def evaluate(data):
     t, vdda = data["vdda"]
-    pd, ready, outq, hold = (data[k][1] for k in ("pd", "ready", "outq", "hold"))
+    pd, trig, ready, outq, hold = (data[k][1] for k in ("pd", "trig", "ready", "outq", "hold"))
     level, release, ready_time = release_and_ready(t, pd, ready)
     supply_up = events.first_rise(t, vdda, SUPPLY_UP * vdda[-1])
     if release <= supply_up:
@@ -31,6 +31,7 @@ def evaluate(data):
     return {
         "wake_us": (hold_after - release) * 1e6,
         "error_pct": abs(amplitude_after / amplitude_settled - 1) * 100,
+        "trig_after_ready": events.pulses(t, trig, level, after + TRIG_WINDOW[0], after + TRIG_WINDOW[1]),
         "ready_us": (ready_time - release) * 1e6,
         "release_after_supply_us": (release - supply_up) * 1e6,
         "amp_after_mv": amplitude_after * 1e3,

@@ -312,7 +312,7 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
 
 # WAKE-UP AFTER A SUPPLY RAMP
 
-def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0):
+def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0, fires=False):
     t = np.arange(0, 6.9e-6, 1e-9)
     ready_at = release + 1.65e-6
     after, settled = ready_at + 100e-9, release + 5e-6
@@ -325,7 +325,8 @@ def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0):
     outq[(t > settled + 50e-9) & (t < settled + 500e-9)] += settled_mv * 1e-3
     monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
     ndc = np.full_like(t, 1.9)
-    return {"vdda": (t, vdda), "pd": (t, pd), "trig": (t, np.zeros_like(t)), "ready": (t, ready),
+    _, trig = square([(after + 20e-9, after + 60e-9)] if fires else [], stop=6.9e-6)
+    return {"vdda": (t, vdda), "pd": (t, pd), "trig": (t, trig), "ready": (t, ready),
             "outq": (t, outq), "hold": (t, hold), "q_after": (t, monitor(after)),
             "q_settled": (t, monitor(settled)), "is": (t, ndc + 0.004), "ndc": (t, ndc)}
 
@@ -344,6 +345,8 @@ def test_ramp_wake_runs_from_release_and_reads_the_cell():
     assert figures["release_after_supply_us"] == pytest.approx(0.775, abs=0.01)
     assert figures["error_pct"] == pytest.approx(0.0, abs=0.1)
     assert figures["is_ndc_at_ready_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["trig_after_ready"] == 0
+    assert bench_wakeup_ramp.evaluate(ramp_data(fires=True))["trig_after_ready"] == 1
 
 
 def test_ramp_wake_error_in_either_direction():
