@@ -24,11 +24,12 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit f373666 (`.ci/run`, every corner, 8
-mismatch samples where a row has samples), unless the row says otherwise; the clean-clone run of
-commit 13ebca6 before it, with the same circuit, gave the same figures. The sign-off ended
-SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the row of
-`signoff/pending` failing, and caught all four planted faults. The preamplifier is simulated from
+Figures from the whole sign-off of a clean clone of commit f2ad91d (`.ci/run` with an empty HOME,
+every corner, 8 mismatch samples where a row has samples), unless the row says otherwise. The
+sign-off ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the
+row of `signoff/pending` failing, and caught all four planted faults. The clone had nothing beside
+it, so the lock comparison was not applicable there; the whole sign-off of the same circuit in the
+work tree, with the shared lock beside it, passed the lock. The preamplifier is simulated from
 its extracted layout (capacitance only) in every channel bench; every other block is simulated from
 its schematic with estimated wire loads. `doc/datasheet.rst` has the same figures as a table over
 the corners, with the curves.
@@ -39,29 +40,34 @@ the corners, with the curves.
 | threshold_over_noise | 5 sigma | 21.5 to 24.3 sigma at tt, 19.3 sigma worst (fast_hot) | trigger, every corner, 8 samples | met |
 | fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.21 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 196 to 210 ohm at tt, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
-| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.53% worst | gaincode, every corner, 8 samples | met |
+| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.54% worst | gaincode, every corner, 8 samples | met |
 | slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
 | wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 1.1% at tt, 0.37% at slow_cold, 3.5% at fast_hot | wakeup, every corner | met |
+| wakeup_settled | 5% | 1.2% at tt, 0.001% at slow_cold, 3.6% at fast_hot | wakeup, every corner | met |
+| wakeup_ramp_time (own row) | 2 us | 1.85 us at every corner | wakeup_ramp, every corner | met |
+| wakeup_ramp_settled (own row) | 5% | 1.1% at tt, 0.57% at slow_cold, 3.6% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp_against_awake (own row) | 5% | 0.92% at tt, 0.56% at slow_cold, 1.4% at fast_hot | wakeup_ramp, every corner | met |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
 | trigger_right_after_ready (own row) | 1 pulse | 1 at every corner | wakeup, every corner | met |
-| power_active | 5 mW | 3.84 mW (the larger of codes 0 and 15) | power, tt | met |
+| power_active | 5 mW | 3.90 mW (the larger of codes 0 and 15) | power, tt | met |
 | power_down_current | 2 uA | 0.64 uA at tt and 85 C, 1.22 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
 | function_typical, function_corners | 0 errors | 0 at every corner | channel, every corner | met |
 | phase margins (input, fast, slow, bias) | 45 deg | 59.2, 115.5, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
 | fast servo margin, awake and wake mode (own rows) | 45 deg | 85.8 and 59.5 deg at tt; worst 81.2 and 58.6 deg (fast_hot) | stability, every corner | met |
-| slow servo margin, awake (own row) | 45 deg | 60.3 deg at tt, 60.1 deg worst | stability, every corner | met |
-| slow servo margin, wake mode (own row) | 45 deg | 43.3 deg at tt, 45.5 at slow_cold, 40.3 at fast_hot | stability, every corner | open |
-| model_agreement | 3% | 1.48% at tt, 1.35% at slow_cold, 0.81% at fast_hot | model, every corner | met |
+| slow servo margin, awake (own row) | 45 deg | 63.1 deg at tt, 63.0 deg worst | stability, every corner | met |
+| slow servo margin, wake mode (own row) | 45 deg | 43.7 deg at tt, 47.9 at slow_cold, 40.9 at fast_hot | stability, every corner | open |
+| model_agreement | 3% | 1.50% at tt, 1.38% at slow_cold, 0.81% at fast_hot | model, every corner | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | seqbench (Icarus, N_WAKE 3, 4, 6, 9) | met |
 | logic_routed and slacks | 0 violations, 0 ns | 0 violations; setup 9.25 and 9.68 ns, hold 0.391 and 0.119 ns (slow, fast Liberty) | seqflow | met |
 | preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
 
 The stretch rows gate nothing: ENC reaches 1.00 to 1.21 fC against the stretch 1 fC, and the
-wake-up 1.85 us against 1 us. In every sample of the trigger bench IF sits 56 mV under to 40 mV
+wake-up 1.85 us against 1 us. In every sample of the trigger bench IF sits 63 mV under to 40 mV
 over its return at code 0 and 175 mV under to 55 mV over it at code 15, NDC at 2.03 to 2.20 V, and
 the fast amplifier's pair device 0.54 to 0.71 V above its saturation voltage at both codes. IS sits
-within -2.4 to +3.8 mV of its return at codes 0 and 15 in every sample of the gain-code bench. The
+within -2.3 to +9.7 mV of its return at codes 0 and 15 in every sample of the gain-code bench, at
+its wake-mode operating point; the samples above +3.5 mV are all at slow_cold. The first pulse
+after READY of the `wakeup_ramp` bench triggers at every corner. The
 trigger, noise, input-impedance, gain-code and stability benches still reach some operating points
 only through the transient fallback (`operating_point`).
 
@@ -71,8 +77,14 @@ The slow shaper's RC cell is set by a DC servo: a wake stage drives the source's
 series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stage integrates on the
 same capacitor after it, so no standing current flows in the cell's resistor and IS sits within a
 few millivolts of its return in every sample. Its integrating capacitor is 0.94 pF, so the wake
-loop has settled when FILT_H hands over to the hold stage, and the first pulse after READY holds
-within 4% of the settled pulse at every corner.
+loop has settled when FILT_H hands over to the hold stage. In sleep a switch ties NDC, and through
+R1 IS, to VREFF, 0.8 to 1 V under the return, so every wake starts from the same state whatever
+the supplies and leakage did before. The NDC follower runs at 20 uA, twice what R1 draws with IS
+at VSSA, so NDC comes up ahead of the cell's source and the wake pair always has its inputs in
+range. The first pulse after READY holds within 4% of the settled pulse at every corner, after a
+wake from the sleep point (`wakeup`) and after a wake 0.75 us after both supplies ramp from 0 V
+(`wakeup_ramp`, whose pulse 5 us after the release holds within 1.4% of the same charge in the
+awake slow path).
 
 The fast shaper's servo has a single stage with a finite loop gain, because its loop need not be
 exact: FAST's baseline is set by the amplifier, and IF only has to stay near its return and hold
@@ -90,7 +102,10 @@ The trigger, noise and input-impedance benches carry the fast path alone (bias, 
 shaper, discriminator), and the gain-code and linearity benches the slow path alone (bias,
 preamplifier, slow shaper, track-and-hold); the other copy of the preamplifier drains into a stand-in
 for its cell. The slow-path benches start with the servo in its wake mode, as the channel does, and
-raise FILT_H 90 ns before the charge.
+raise FILT_H 90 ns before the charge. The `wakeup_ramp` bench ramps both supplies from 0 V with PD
+high, releases PD 0.75 us after they are up and holds a 160 fC pulse 0.1 us after READY and another
+5 us after the release; a second transient of the same deck holds the same charge in the awake slow
+path alone, 1 us after its FILT_H, as the reference.
 
 ### Drawn preamplifier
 
@@ -112,27 +127,28 @@ settling when the charge comes 90 ns after FILT_H: the two netlists leave IS 0.5
 
 ### Input window at both extremes
 
-From `make headroom` at slow_cold and at fast_hot (commit 9ba1eb0, extracted preamplifier), a
+From `make headroom` at slow_cold and at fast_hot (commit f2ad91d, extracted preamplifier), a
 4.8 pC pulse at code 0 and a 1.67 pC pulse at code 15, both full scale at the mirror output. FILT_H
 rises 3 us before the charge, as after a wake, and rest levels are read 50 ns before it.
 
 | Node | slow_cold, code 0 | slow_cold, code 15 | fast_hot, code 0 | fast_hot, code 15 |
 |---|---|---|---|---|
-| X at rest / lowest | 2.172 / 2.091 V | 2.172 / 2.145 V | 2.969 / 2.877 V | 2.969 / 2.939 V |
-| Y at rest / lowest | 1.945 / 1.533 V | 1.945 / 1.769 V | 2.681 / 2.218 V | 2.681 / 2.483 V |
+| X at rest / lowest | 2.172 / 2.090 V | 2.172 / 2.145 V | 2.969 / 2.877 V | 2.969 / 2.939 V |
+| Y at rest / lowest | 1.945 / 1.532 V | 1.945 / 1.768 V | 2.681 / 2.218 V | 2.681 / 2.483 V |
 | Drain of the output copies, lowest | 2.036 V | 2.039 V | 2.765 V | 2.771 V |
-| D1 (N1 diode), highest | 1.389 V | 1.379 V | 1.345 V | 1.339 V |
-| IF at rest / its return | 2.180 / 2.190 V | 2.155 / 2.189 V | 2.029 / 2.039 V | 1.947 / 2.035 V |
-| IS at rest / its return | 2.046 / 2.045 V | 2.047 / 2.045 V | 1.851 / 1.851 V | 1.851 / 1.851 V |
-| IS, lowest | 1.359 V | 1.345 V | 1.015 V | 1.002 V |
-| SLOW, highest | 1.534 V | 1.533 V | 1.717 V | 1.721 V |
-| OUTQ, highest | 2.583 V | 2.583 V | 2.625 V | 2.630 V |
+| D1 (N1 diode), highest | 1.389 V | 1.377 V | 1.340 V | 1.334 V |
+| IF at rest / its return | 2.180 / 2.189 V | 2.155 / 2.188 V | 2.029 / 2.039 V | 1.947 / 2.034 V |
+| IS at rest / its return | 2.191 / 2.190 V | 2.191 / 2.190 V | 2.039 / 2.040 V | 2.040 / 2.040 V |
+| IS, lowest | 1.502 V | 1.487 V | 1.199 V | 1.186 V |
+| SLOW, highest | 1.535 V | 1.534 V | 1.721 V | 1.724 V |
+| OUTQ, highest | 2.584 V | 2.584 V | 2.628 V | 2.632 V |
 
 The servo holds IS within 2 mV of its return at both extremes and both codes, so the slow copy
-stays saturated at the full-scale peak. OUTQ reaches 2.63 V at fast_hot, inside the 2.7 V of the
-plan but above the 2.6 V that the ports table gave, which now reads 2.7 V. The fast servo holds IF
-10 to 88 mV under its return, where the fixed source of commit 980960d left it 0.54 to 0.78 V
-under it. The other rows are those of commit 980960d within 1 mV.
+stays saturated at the full-scale peak. With the NDC follower at 20 uA, IS rests 0.15 to 0.19 V
+higher than on commit 9ba1eb0 and its lowest point rises by the same, while SLOW and OUTQ move by
+under 5 mV. OUTQ reaches 2.63 V at fast_hot, inside the 2.7 V of the plan but above the 2.6 V that
+the ports table gave, which now reads 2.7 V. The fast servo holds IF 10 to 87 mV under its return.
+The other rows are those of commit 9ba1eb0 within 5 mV.
 
 The replica that biases M2 keeps it 0.105 V (slow_cold) to 0.131 V (fast_hot) above its saturation
 voltage at rest, and M1 keeps 0.094 V above its own at the full-scale peak at fast_hot, with the
@@ -141,36 +157,39 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit f373666 on this 8-core machine took 20.7 minutes and 128.5
-CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included; 22.3 minutes
-and 134.5 CPU-minutes for commit 13ebca6, 19.4 minutes and 117.9 CPU-minutes for commit bf77017,
-which changes only documents and a plotting helper), within the 150 CPU-minutes that the project allows
-itself but over the 100 that it aims at (`cpu_budget`). The minutes of each bench are the wall
-times of its runs, each a single-threaded ngspice or tool on its own core, summed from the run
-folders of that sign-off; nothing else ran on the machine meanwhile.
+The clean-clone run of commit f2ad91d on this 8-core machine took 27.0 minutes and 171.0
+CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), over both
+the 150 CPU-minutes that the project allows itself and the 100 that it aims at (`cpu_budget`). The
+clean-clone run of commit f373666 took 20.7 minutes and 128.5 CPU-minutes. The new `wakeup_ramp`
+bench accounts for 16.2 of the difference; the rest is the machine, which ran slower on the day:
+the wake-up bench of commit e531852, run alone at tt beside one other job, took 8.1 minutes against
+the 5.3 minutes a run of the table of that commit. The minutes of each bench are the wall times of
+its runs, each a single-threaded ngspice or tool on its own core, summed from the run folders of the
+sign-off of f2ad91d; nothing else ran on the machine meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 42.6 | 1.77 |
-| trigger | 24 (3 corners, 8 samples) | 17.3 | 0.72 |
-| wakeup | 3 | 15.9 | 5.3 |
-| power | 4 | 13.1 | 3.3 |
-| trigger under the planted fault | 25 | 9.8 | 0.39 |
-| channel | 3 | 9.4 | 3.1 |
-| enc | 9 (3 corners, 3 temperatures) | 5.2 | 0.57 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 4.2 | 0.46 |
-| stability | 3 | 3.9 | 1.3 |
-| linearity | 3 | 3.7 | 1.2 |
-| model | 3 | 2.0 | 0.67 |
-| model under the planted fault | 1 | 1.5 | 1.5 |
-| zin | 9 (3 corners, 3 temperatures) | 1.3 | 0.14 |
-| seqflow | 1 | 0.8 | 0.8 |
+| gaincode | 24 (3 corners, 8 samples) | 40.3 | 1.68 |
+| wakeup | 3 | 25.0 | 8.3 |
+| power | 4 | 20.4 | 5.1 |
+| channel | 3 | 19.3 | 6.4 |
+| trigger | 24 (3 corners, 8 samples) | 16.9 | 0.70 |
+| wakeup_ramp | 3 | 16.2 | 5.4 |
+| trigger under the planted fault | 24 | 7.9 | 0.33 |
+| enc | 9 (3 corners, 3 temperatures) | 5.9 | 0.66 |
+| stability | 3 | 3.7 | 1.2 |
+| linearity | 3 | 3.5 | 1.2 |
+| model | 3 | 3.3 | 1.1 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 2.8 | 0.31 |
+| model under the planted fault | 3 | 2.7 | 0.89 |
+| zin | 9 (3 corners, 3 temperatures) | 1.4 | 0.16 |
+| seqflow | 1 | 1.2 | 1.2 |
 | seqbench, and under the planted fault | 2 | under 0.1 | |
 
-Against the run of commit f6fec0e (112 CPU-minutes) the model, the flow and the servo loops of the
-stability bench are new, and the trigger, noise and input-impedance benches take longer where they
-reach their operating point through the 30 us transient fallback that the fast servo needs. The
-wake-up, power and channel benches are still over the 3 minutes a run that the plan allows.
+The channel bench now takes a largest step of 0.3 ns instead of 0.4 ns (failure notes). The trigger,
+noise and input-impedance benches reach some operating points through the 30 us transient fallback
+that the fast servo needs. The wake-up, power, channel and wake-up-after-ramp benches are over the
+3 minutes a run that the plan allows.
 
 ### Behavioural model
 

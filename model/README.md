@@ -56,43 +56,44 @@ tau_pole > tau`, since otherwise the cell and the pole can trade places with the
 fits worse, because the slow servo ends the tail in a ramp rather than an exponential.
 
 `slow_error_pct` compares the held amplitudes of steps 1 and 5, each less its own run without
-charge. The runs without charge hold a pedestal of -0.8 mV in the circuit and +4.7 mV on the model
+charge. The runs without charge hold a pedestal of -0.7 mV in the circuit and +4.7 mV on the model
 at tt, against 35 mV of signal. It comes from what settles after FILT_H: the bias lines in both
 paths, and the slow servo's handover, which the model leaves out, in the circuit only. Left in,
-the 5.5 mV between the two pedestals would be 16% of the signal.
+the 5.4 mV between the two pedestals would be 15% of the signal.
 
 ## Results
 
-From `signoff sim` of the `model` bench at each corner.
+From the `model` bench at each corner in the clean-clone sign-off of commit f2ad91d.
 
 | Corner | Held for 160 fC, circuit | Held, model | slow_error_pct | CPU time of a run |
 |---|---|---|---|---|
-| tt | 34.90 mV | 35.41 mV | 1.48% | 45 s |
-| slow_cold | 31.33 mV | 31.75 mV | 1.35% | 49 s |
-| fast_hot | 36.66 mV | 36.96 mV | 0.81% | 43 s |
+| tt | 35.03 mV | 35.56 mV | 1.50% | 64 s |
+| slow_cold | 31.29 mV | 31.72 mV | 1.38% | 77 s |
+| fast_hot | 36.79 mV | 37.09 mV | 0.81% | 58 s |
 
 | Fitted parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | `r_in`, `l_in` | 192 ohm, 862 nH | 203 ohm, 819 nH | 181 ohm, 944 nH |
-| `gain`, `copy_fast` | 1.043, 0.995 | 1.050, 0.991 | 1.021, 0.998 |
-| `f_mirror`, `q_mirror` | 85.5 MHz, 0.60 | 87.1 MHz, 0.60 | 81.3 MHz, 0.60 |
-| slow copy: standing current, output resistance | 27.5 uA, 572 kohm | 25.1 uA, 571 kohm | 30.6 uA, 579 kohm |
-| slow `K`, `r_cell` | 46.4 kohm, 331 kohm | 47.1 kohm, 432 kohm | 45.8 kohm, 238 kohm |
-| slow `tau_cell`, `tau_zero`, `tau_pole`, `tau` | 1427, 184, 86, 38.0 ns | 2000, 273, 142, 41.6 ns | 938, 129, 38, 37.8 ns |
-| slow fit, rms residual over the peak | 0.71% | 0.73% | 1.04% |
+| `gain`, `copy_fast` | 1.050, 0.989 | 1.057, 0.984 | 1.028, 0.991 |
+| `f_mirror`, `q_mirror` | 85.6 MHz, 0.60 | 87.1 MHz, 0.60 | 81.3 MHz, 0.60 |
+| slow copy: standing current, output resistance | 27.8 uA, 576 kohm | 25.4 uA, 571 kohm | 30.9 uA, 587 kohm |
+| slow `K`, `r_cell` | 46.6 kohm, 304 kohm | 45.4 kohm, 428 kohm | 46.0 kohm, 221 kohm |
+| slow `tau_cell`, `tau_zero`, `tau_pole`, `tau` | 1310, 182, 85, 38.0 ns | 2000, 292, 147, 41.5 ns | 872, 128, 38, 37.8 ns |
+| slow fit, rms residual over the peak | 0.71% | 0.73% | 1.05% |
 | fast `K`, `tau_cell`, `tau` | 254 kohm, 254 ns, 26.0 ns | 269 kohm, 321 ns, 29.7 ns | 240 kohm, 190 ns, 22.6 ns |
 | fast fit, rms residual over the peak | 1.58% | 1.22% | 2.27% |
 
 The slow `tau_cell` sits at its 2 us cap at slow_cold, and at fast_hot the pole has moved onto
-`tau`, so the pole-zero there acts as a fifth RC section. The CPU times are user time of `signoff
-sim` for one corner, the bench's five decks and the fits included.
+`tau`, so the pole-zero there acts as a fifth RC section. The CPU times are the wall times of the bench's
+run folder at each corner in that sign-off, one ngspice thread, the five decks and the fits
+included.
 
 The remaining error is mostly the fit of the slow shaper, which peaks 1.1 to 1.3% high with four
 equal sections. The slow response is not a CR-RC²: with two equal sections and no pole-zero the
 fit is 23% low at the hold, and with three 9% low.
 
 Without the copies' output conductance the model held 3.4% high at tt. The slow copy's 570 kohm
-sits across the cell, whose effective resistance at IS is about 330 kohm, and takes 2.7% of the
+sits across the cell, whose effective resistance at IS is about 300 kohm, and takes 2.7% of the
 charge before the hold.
 
 ## Records on the model
