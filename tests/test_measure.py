@@ -275,13 +275,13 @@ def test_trigger_operating_point_needs_both_levels(tmp_path):
 
 # WAKE-UP
 
-def wakeup_data(lead=100e-9, after_mv=30.0, settled_mv=30.0):
-    t = np.arange(0, 5.8e-6, 1e-9)
-    release, ready_at = 0.2e-6, 1.25e-6
-    after, settled = ready_at + lead, 5.2e-6
+def wakeup_data(lead=100e-9, after_mv=30.0, settled_mv=30.0, release=0.2e-6, ready_at=1.25e-6,
+                settled=5.2e-6, stop=5.8e-6):
+    t = np.arange(0, stop, 1e-9)
+    after = ready_at + lead
     pd = np.where(t < release, 1.2, 0.0)
     ready = np.where(t >= ready_at, 1.2, 0.0)
-    _, hold = square([(after + 100e-9, after + 500e-9), (settled + 100e-9, settled + 500e-9)], stop=5.8e-6)
+    _, hold = square([(after + 100e-9, after + 500e-9), (settled + 100e-9, settled + 500e-9)], stop=stop)
     outq = np.full_like(t, 1.6)
     outq[(t > after + 50e-9) & (t < after + 500e-9)] += after_mv * 1e-3
     outq[(t > settled + 50e-9) & (t < settled + 500e-9)] += settled_mv * 1e-3
@@ -313,22 +313,15 @@ def test_wakeup_refuses_a_pulse_outside_the_clock_after_ready():
 # WAKE-UP AFTER A SUPPLY RAMP
 
 def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0, fires=False):
-    t = np.arange(0, 6.9e-6, 1e-9)
     ready_at = release + 1.65e-6
-    after, settled = ready_at + 100e-9, release + 5e-6
-    vdda = np.clip((t - 0.05e-6) / 0.5e-6, 0, 1) * 3.3
-    pd = np.where(t < release, 1.2, 0.0)
-    ready = np.where(t >= ready_at, 1.2, 0.0)
-    _, hold = square([(after + 100e-9, after + 500e-9), (settled + 100e-9, settled + 500e-9)], stop=6.9e-6)
-    outq = np.full_like(t, 1.6)
-    outq[(t > after + 50e-9) & (t < after + 500e-9)] += after_mv * 1e-3
-    outq[(t > settled + 50e-9) & (t < settled + 500e-9)] += settled_mv * 1e-3
-    monitor = lambda centre: np.exp(-((t - centre) ** 2) / (2 * 2.1e-9 ** 2))
+    data = wakeup_data(after_mv=after_mv, settled_mv=settled_mv, release=release, ready_at=ready_at,
+                       settled=release + 5e-6, stop=6.9e-6)
+    t = data["pd"][0]
     ndc = np.full_like(t, 1.9)
-    _, trig = square([(after + 20e-9, after + 60e-9)] if fires else [], stop=6.9e-6)
-    return {"vdda": (t, vdda), "pd": (t, pd), "trig": (t, trig), "ready": (t, ready),
-            "outq": (t, outq), "hold": (t, hold), "q_after": (t, monitor(after)),
-            "q_settled": (t, monitor(settled)), "is": (t, ndc + 0.004), "ndc": (t, ndc)}
+    _, trig = square([(ready_at + 120e-9, ready_at + 160e-9)] if fires else [], stop=6.9e-6)
+    data.update({"vdda": (t, np.clip((t - 0.05e-6) / 0.5e-6, 0, 1) * 3.3), "trig": (t, trig),
+                 "is": (t, ndc + 0.004), "ndc": (t, ndc)})
+    return data
 
 
 def reference_data(held_mv=30.0):
