@@ -165,7 +165,9 @@ bench accounts for 16.2 of the difference; the rest is the machine, which ran sl
 the wake-up bench of commit e531852, run alone at tt beside one other job, took 8.1 minutes against
 the 5.3 minutes a run of the table of that commit. The minutes of each bench are the wall times of
 its runs, each a single-threaded ngspice or tool on its own core, summed from the run folders of the
-sign-off of f2ad91d; nothing else ran on the machine meanwhile.
+sign-off of f2ad91d; nothing else ran on the machine meanwhile. The clean-clone run of commit
+3555896, which changes only the ramp bench's measurement code and its tests, gave the same verdicts
+in 22.6 minutes and 139.9 CPU-minutes.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
