@@ -1,6 +1,6 @@
 import os
 
-from measure import bench_wakeup, events, scenario
+from measure import bench_gaincode, bench_wakeup, events, scenario
 from measure.wave import MeasureError, emit, load
 
 SUPPLY_UP = 0.95    # a supply counts as up at this fraction of its final value
@@ -24,12 +24,8 @@ def evaluate(data):
     return figures
 
 
-def evaluate_reference(data, amplitude_settled_mv):
-    t, track = data["track"]
-    level = scenario.logic_level(t, track)
-    arrival = scenario.pulse_time(t, data["q"][1])
-    edge = float(events.crossings(t, track, level, "fall")[0])
-    reference = scenario.held_amplitude(t, data["outq"][1], arrival, edge) * 1e3
+def evaluate_reference(path, amplitude_settled_mv):
+    reference = bench_gaincode.held(path) * 1e3
     if reference <= 0:
         raise MeasureError("the awake slow path shows no held amplitude")
     return {
@@ -42,7 +38,7 @@ def main():
     folder = scenario.run_dir()
     names = ["vdda", "pd", "trig", "ready", "outq", "hold", "q_after", "q_settled", "is", "ndc"]
     figures = evaluate(load(os.path.join(folder, "wakeup_ramp.txt"), names))
-    reference = load(os.path.join(folder, "wakeup_ramp_reference.txt"), ["track", "outq", "q"])
+    reference = os.path.join(folder, "wakeup_ramp_reference.txt")
     figures.update(evaluate_reference(reference, figures["amp_settled_mv"]))
     for name, value in figures.items():
         emit(name, value)

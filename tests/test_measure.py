@@ -324,12 +324,14 @@ def ramp_data(release=1.3e-6, after_mv=30.0, settled_mv=30.0, fires=False):
     return data
 
 
-def reference_data(held_mv=30.0):
+def reference_file(path, held_mv=30.0):
     t = np.arange(0, 1.6e-6, 1e-9)
     arrival = 1.01e-6
     track = np.where(t < arrival + 100e-9, 1.2, 0.0)
     outq = np.where(t > arrival + 50e-9, 1.6 + held_mv * 1e-3, 1.6)
-    return {"track": (t, track), "outq": (t, outq), "q": (t, np.exp(-((t - arrival) ** 2) / (2 * 2.1e-9 ** 2)))}
+    monitor = np.exp(-((t - arrival) ** 2) / (2 * 2.1e-9 ** 2))
+    np.savetxt(path, np.column_stack([t, track, t, outq, t, monitor]))
+    return str(path)
 
 
 def test_ramp_wake_runs_from_release_and_reads_the_cell():
@@ -347,17 +349,20 @@ def test_ramp_wake_error_in_either_direction():
     assert bench_wakeup_ramp.evaluate(ramp_data(after_mv=45.0))["error_pct"] == pytest.approx(50.0, rel=1e-2)
 
 
-def test_ramp_wake_settled_pulse_against_the_awake_path_in_either_direction():
-    assert bench_wakeup_ramp.evaluate_reference(reference_data(30.0), 15.0)["settled_error_pct"] == pytest.approx(50.0, rel=1e-2)
-    assert bench_wakeup_ramp.evaluate_reference(reference_data(15.0), 30.0)["settled_error_pct"] == pytest.approx(100.0, rel=1e-2)
-    assert bench_wakeup_ramp.evaluate_reference(reference_data(30.0), 30.0)["amp_reference_mv"] == pytest.approx(30.0, abs=0.01)
+def test_ramp_wake_settled_pulse_against_the_awake_path_in_either_direction(tmp_path):
+    held_30, held_15 = reference_file(tmp_path / "a.txt", 30.0), reference_file(tmp_path / "b.txt", 15.0)
+    assert bench_wakeup_ramp.evaluate_reference(held_30, 15.0)["settled_error_pct"] == pytest.approx(50.0, rel=1e-2)
+    assert bench_wakeup_ramp.evaluate_reference(held_15, 30.0)["settled_error_pct"] == pytest.approx(100.0, rel=1e-2)
+    assert bench_wakeup_ramp.evaluate_reference(held_30, 30.0)["amp_reference_mv"] == pytest.approx(30.0, abs=0.01)
 
 
-def test_ramp_wake_refuses_a_release_on_the_ramp_and_a_dead_reference():
+def test_ramp_wake_refuses_a_release_on_the_ramp_and_a_dead_reference(tmp_path):
     with pytest.raises(MeasureError, match="before VDDA was up"):
         bench_wakeup_ramp.evaluate(ramp_data(release=0.4e-6))
     with pytest.raises(MeasureError, match="no held amplitude"):
-        bench_wakeup_ramp.evaluate_reference(reference_data(0.0), 30.0)
+        bench_wakeup_ramp.evaluate_reference(reference_file(tmp_path / "dead.txt", 0.0), 30.0)
+    with pytest.raises(MeasureError, match="missing"):
+        bench_wakeup_ramp.evaluate_reference(str(tmp_path / "none.txt"), 30.0)
 
 
 def test_ramp_wake_without_its_data_fails(tmp_path, monkeypatch):
