@@ -236,3 +236,21 @@ C {sg13g2_pr/cap_cpara.sym} 1260 4880 0 0 {name=CP4 C=10f model=cparasitic spice
 C {lab_pin.sym} 1260 4850 3 0 {name=l133 sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 1260 4910 1 0 {name=l134 sig_type=std_logic lab=VSSA}
 T {output wire} 1220 4940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2000 0 0 {name=MSN w=1u l=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 2120 1970 0 1 {name=l135 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 2080 2000 0 0 {name=l136 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 2120 2030 0 1 {name=l137 sig_type=std_logic lab=NDC}
+C {lab_pin.sym} 2120 2000 0 1 {name=l138 sig_type=std_logic lab=VDDA}
+T {NDC, and IF through MSR, to VREFF in sleep} 2060 2060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 2320 0 0 {name=MSC w=1u l=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 2290 0 1 {name=l139 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 1240 2320 0 0 {name=l140 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1280 2350 0 1 {name=l141 sig_type=std_logic lab=NC}
+C {lab_pin.sym} 1280 2320 0 1 {name=l142 sig_type=std_logic lab=VDDA}
+T {cascode line to VREFF in sleep} 1220 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 4320 0 0 {name=MSZ w=1u l=0.5u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {lab_pin.sym} 1280 4290 0 1 {name=l143 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 1240 4320 0 0 {name=l144 sig_type=std_logic lab=BIAS_EN_H}
+C {lab_pin.sym} 1280 4350 0 1 {name=l145 sig_type=std_logic lab=FAST}
+C {lab_pin.sym} 1280 4320 0 1 {name=l146 sig_type=std_logic lab=VDDA}
+T {FAST, and through MSF the summing node, at its baseline in sleep} 1220 4380 0 0 0.2 0.2 {}

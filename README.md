@@ -93,9 +93,9 @@ MPS mirrors five times through a 1.8 Mohm, 2 pF gate filter. The loop gain is ab
 its state is set by microampere currents and Newton's method finds it where the nA integrator of
 the slow servo gave it trouble. FILT_H only takes the gate filter out of bypass, so the same loop
 settles IF within about 0.1 us through the wake and crosses over near 0.3 MHz once awake, with one
-equilibrium in both modes. IF is clamped to its return in sleep only, and the fast amplifier is a
-follower until FILT_H, so nothing steps at FILT_H but the kick of the follower switch, which has
-decayed before READY. The NDC follower now runs at 20 uA, and the amplifier's cascode MC2 has its
+equilibrium in both modes. IF is clamped to its return in sleep only, NDC, the cascode line and
+FAST are tied to VREFF in sleep, and the fast amplifier is a follower until FILT_H, so nothing
+steps at FILT_H but the kick of the follower switch, which has decayed before READY. The NDC follower now runs at 20 uA, and the amplifier's cascode MC2 has its
 own follower. The failure notes in `doc/failures.rst` give the attempts before this one.
 
 The trigger, noise and input-impedance benches carry the fast path alone (bias, preamplifier, fast
