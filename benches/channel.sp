@@ -4,7 +4,8 @@ Whole channel at gain code 0: wake, then 160 fC and 1.6 pC, each after a hold wi
 .include $ROOT/netlist/channel.spice
 .include $ROOT/build/logic/sequencer.spice
 
-.param t_wake=0.3u t_pedestal1=2.8u t_small=3.4u t_pedestal2=4.1u t_large=4.8u
+* The release sits 50 ns ahead of a rising clock edge, as in the wake-up benches
+.param t_wake=0.2u t_pedestal1=2.8u t_small=3.4u t_pedestal2=4.1u t_large=4.8u
 
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -23,10 +24,8 @@ XQ2 IN anode q=1.6p t0={t_large}
 XRIG IN PDS CLKS HOLDS GS GS GS GS TRIG READY OUTQ VDDA VDDD rig
 
 .control
-* A largest step of 0.3 ns: at 0.4 ns the run at tt stopped with a timestep too small at the rising
-* clock edge 0.35 us after the release, naming PD
 save v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
-tran 0.2n 5.6u 0 0.3n
+tran 0.2n 5.6u 0 0.4n
 wrdata channel.txt v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xq1.mon) v(xq2.mon)
 .endc
 .end

@@ -29,6 +29,9 @@ let sleep_vdda = -i(vdda) * 1e6
 meas tran pd_ua avg sleep_current from=0.05u to=0.45u
 meas tran pd_vdda_ua avg sleep_vdda from=0.05u to=0.45u
 
+* Active power is a figure of the typical corner alone, so the runs at 85 C end after the sleep
+let kelvin = $temp + 273.15
+if kelvin > 299.65 and kelvin < 300.65
 alterparam awake=1
 reset
 * A largest step of 0.5 ns: with 1 ns the second wake stopped at a clock edge with a timestep too small
@@ -41,5 +44,6 @@ if p_code15_mw > p_code0_mw
   let active = p_code15_mw
 end
 echo "active_mw = $&active"
+end
 .endc
 .end
