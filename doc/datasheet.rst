@@ -143,7 +143,7 @@ Operating conditions
      - ns
 
 PD must stay high until VDDA has reached its final value. The VDDA monitor keeps BIAS_OK, and so
-READY, low while VDDA ramps. In sleep the slow shaper's RC cell is held at a fixed level, so the
+READY, low while VDDA ramps. In sleep both shapers' RC cells are held at a fixed level, so the
 first wake after power-up is like any other: with PD released 0.75 us after both supplies have
 ramped from 0 V, the first 160 fC pulse after READY holds within 4% of a settled one at every
 corner. A gain code set while READY is high takes effect at the next wake.
@@ -170,7 +170,7 @@ Beside the table, the fast-path ENC against the detector capacitance at tt and 2
 Typical curves
 --------------
 
-The curves come from ``make datasheet-curves`` on commit f2ad91d, which runs the benches at tt and
+The curves come from ``make datasheet-curves`` on commit a68fbe6, which runs the benches at tt and
 plots their output with ``measure/plots.py``. The layout picture is made by ``layout/plot.py``.
 
 .. image:: pulses.png

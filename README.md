@@ -24,7 +24,7 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit f2ad91d (`.ci/run` with an empty HOME,
+Figures from the whole sign-off of a clean clone of commit a68fbe6 (`.ci/run` with an empty HOME,
 every corner, 8 mismatch samples where a row has samples), unless the row says otherwise. The
 sign-off ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the
 row of `signoff/pending` failing, and caught all four planted faults. The clone had nothing beside
@@ -43,14 +43,14 @@ the corners, with the curves.
 | gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.54% worst | gaincode, every corner, 8 samples | met |
 | slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
 | wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 1.2% at tt, 0.001% at slow_cold, 3.6% at fast_hot | wakeup, every corner | met |
+| wakeup_settled | 5% | 1.2% at tt, 0.03% at slow_cold, 3.6% at fast_hot | wakeup, every corner | met |
 | wakeup_ramp_time (own row) | 2 us | 1.85 us at every corner | wakeup_ramp, every corner | met |
-| wakeup_ramp_settled (own row) | 5% | 1.1% at tt, 0.57% at slow_cold, 3.6% at fast_hot | wakeup_ramp, every corner | met |
-| wakeup_ramp_against_awake (own row) | 5% | 0.92% at tt, 0.56% at slow_cold, 1.4% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp_settled (own row) | 5% | 1.1% at tt, 0.58% at slow_cold, 3.5% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp_against_awake (own row) | 5% | 0.91% at tt, 0.58% at slow_cold, 1.4% at fast_hot | wakeup_ramp, every corner | met |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
 | trigger_right_after_ready (own row) | 1 pulse | 1 at every corner | wakeup, every corner | met |
 | power_active | 5 mW | 3.90 mW (the larger of codes 0 and 15) | power, tt | met |
-| power_down_current | 2 uA | 0.64 uA at tt and 85 C, 1.22 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
+| power_down_current | 2 uA | 0.65 uA at tt and 85 C, 1.23 uA worst (fast_hot, 85 C) | power, every corner at 85 C | met |
 | function_typical, function_corners | 0 errors | 0 at every corner | channel, every corner | met |
 | phase margins (input, fast, slow, bias) | 45 deg | 59.2, 115.5, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
 | fast servo margin, awake and wake mode (own rows) | 45 deg | 85.8 and 59.5 deg at tt; worst 81.2 and 58.6 deg (fast_hot) | stability, every corner | met |
@@ -157,41 +157,37 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit f2ad91d on this 8-core machine took 27.0 minutes and 171.0
+The clean-clone run of commit a68fbe6 on this 8-core machine took 29.0 minutes and 156.0
 CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), over both
 the 150 CPU-minutes that the project allows itself and the 100 that it aims at (`cpu_budget`). The
-clean-clone run of commit f373666 took 20.7 minutes and 128.5 CPU-minutes. The new `wakeup_ramp`
-bench accounts for 16.2 of the difference; the rest is the machine, which ran slower on the day:
-the wake-up bench of commit e531852, run alone at tt beside one other job, took 8.1 minutes against
-the 5.3 minutes a run of the table of that commit. The minutes of each bench are the wall times of
-its runs, each a single-threaded ngspice or tool on its own core, summed from the run folders of the
-sign-off of f2ad91d; nothing else ran on the machine meanwhile. The clean-clone run of commit
-3555896, which changes only the ramp bench's measurement code and its tests, gave the same verdicts
-in 22.6 minutes and 139.9 CPU-minutes.
+same circuit and benches took 139.9 to 174.7 CPU-minutes in clean-clone runs on this machine on
+one day (before the power bench's runs at 85 C stopped simulating the awake channel, which they
+never judged), so a run varies by about a fifth with the machine. The minutes of each bench are the
+wall times of its runs, each a single-threaded ngspice or tool on its own core, summed from the run
+folders of the sign-off of a68fbe6; nothing else ran on the machine meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 40.3 | 1.68 |
-| wakeup | 3 | 25.0 | 8.3 |
-| power | 4 | 20.4 | 5.1 |
-| channel | 3 | 19.3 | 6.4 |
-| trigger | 24 (3 corners, 8 samples) | 16.9 | 0.70 |
-| wakeup_ramp | 3 | 16.2 | 5.4 |
-| trigger under the planted fault | 24 | 7.9 | 0.33 |
-| enc | 9 (3 corners, 3 temperatures) | 5.9 | 0.66 |
-| stability | 3 | 3.7 | 1.2 |
-| linearity | 3 | 3.5 | 1.2 |
-| model | 3 | 3.3 | 1.1 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 2.8 | 0.31 |
-| model under the planted fault | 3 | 2.7 | 0.89 |
-| zin | 9 (3 corners, 3 temperatures) | 1.4 | 0.16 |
-| seqflow | 1 | 1.2 | 1.2 |
+| gaincode | 24 (3 corners, 8 samples) | 42.3 | 1.76 |
+| wakeup | 3 | 20.3 | 6.8 |
+| trigger | 24 (3 corners, 8 samples) | 20.1 | 0.84 |
+| wakeup_ramp | 3 | 15.8 | 5.3 |
+| channel | 3 | 13.2 | 4.4 |
+| trigger under the planted fault | 24 | 8.5 | 0.35 |
+| enc | 9 (3 corners, 3 temperatures) | 7.9 | 0.88 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 6.3 | 0.70 |
+| power | 4 | 5.3 | 1.3 |
+| stability | 3 | 4.0 | 1.3 |
+| linearity | 3 | 3.4 | 1.1 |
+| model under the planted fault | 3 | 3.0 | 1.0 |
+| model | 3 | 2.4 | 0.80 |
+| zin | 9 (3 corners, 3 temperatures) | 1.8 | 0.20 |
+| seqflow | 1 | 1.1 | 1.1 |
 | seqbench, and under the planted fault | 2 | under 0.1 | |
 
-The channel bench now takes a largest step of 0.3 ns instead of 0.4 ns (failure notes). The trigger,
-noise and input-impedance benches reach some operating points through the 30 us transient fallback
-that the fast servo needs. The wake-up, power, channel and wake-up-after-ramp benches are over the
-3 minutes a run that the plan allows.
+The trigger, noise and input-impedance benches reach some operating points through the 30 us
+transient fallback that the fast servo needs. The wake-up, wake-up-after-ramp and channel benches
+are over the 3 minutes a run that the plan allows, and gaincode is the largest in all.
 
 ### Behavioural model
 

@@ -63,7 +63,7 @@ the 5.4 mV between the two pedestals would be 15% of the signal.
 
 ## Results
 
-From the `model` bench at each corner in the clean-clone sign-off of commit f2ad91d.
+From the `model` bench at each corner in the clean-clone sign-off of commit a68fbe6.
 
 | Corner | Held for 160 fC, circuit | Held, model | slow_error_pct | CPU time of a run |
 |---|---|---|---|---|
