@@ -157,32 +157,32 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit a68fbe6 on this 8-core machine took 29.0 minutes and 156.0
-CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), over both
-the 150 CPU-minutes that the project allows itself and the 100 that it aims at (`cpu_budget`). The
-same circuit and benches took 139.9 to 174.7 CPU-minutes in clean-clone runs on this machine on
-one day (before the power bench's runs at 85 C stopped simulating the awake channel, which they
-never judged), so a run varies by about a fifth with the machine. The minutes of each bench are the
-wall times of its runs, each a single-threaded ngspice or tool on its own core, summed from the run
-folders of the sign-off of a68fbe6; nothing else ran on the machine meanwhile.
+The clean-clone run of commit e58dfde on this 8-core machine took 23.4 minutes and 127.9
+CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), within the
+150 CPU-minutes that the project allows itself but over the 100 that it aims at (`cpu_budget`).
+Its figures are those of the run of commit a68fbe6, with the same circuit and benches, which took
+156.0 CPU-minutes earlier on the same day, so a run varies by about a fifth with the machine. The
+minutes of each bench are the wall times of its runs, each a single-threaded ngspice or tool on its
+own core, summed from the run folders of the sign-off of e58dfde; nothing else ran on the machine
+meanwhile.
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 42.3 | 1.76 |
-| wakeup | 3 | 20.3 | 6.8 |
-| trigger | 24 (3 corners, 8 samples) | 20.1 | 0.84 |
-| wakeup_ramp | 3 | 15.8 | 5.3 |
-| channel | 3 | 13.2 | 4.4 |
-| trigger under the planted fault | 24 | 8.5 | 0.35 |
-| enc | 9 (3 corners, 3 temperatures) | 7.9 | 0.88 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 6.3 | 0.70 |
-| power | 4 | 5.3 | 1.3 |
-| stability | 3 | 4.0 | 1.3 |
-| linearity | 3 | 3.4 | 1.1 |
-| model under the planted fault | 3 | 3.0 | 1.0 |
-| model | 3 | 2.4 | 0.80 |
-| zin | 9 (3 corners, 3 temperatures) | 1.8 | 0.20 |
-| seqflow | 1 | 1.1 | 1.1 |
+| gaincode | 24 (3 corners, 8 samples) | 37.1 | 1.55 |
+| wakeup | 3 | 18.2 | 6.1 |
+| trigger | 24 (3 corners, 8 samples) | 13.1 | 0.55 |
+| wakeup_ramp | 3 | 12.3 | 4.1 |
+| channel | 3 | 11.8 | 3.9 |
+| trigger under the planted fault | 24 | 6.4 | 0.27 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 5.5 | 0.61 |
+| enc | 9 (3 corners, 3 temperatures) | 5.3 | 0.59 |
+| power | 4 | 4.6 | 1.2 |
+| stability | 3 | 3.6 | 1.2 |
+| linearity | 3 | 3.3 | 1.1 |
+| model | 3 | 2.1 | 0.70 |
+| model under the planted fault | 3 | 2.0 | 0.67 |
+| zin | 9 (3 corners, 3 temperatures) | 1.3 | 0.14 |
+| seqflow | 1 | 0.9 | 0.9 |
 | seqbench, and under the planted fault | 2 | under 0.1 | |
 
 The trigger, noise and input-impedance benches reach some operating points through the 30 us
