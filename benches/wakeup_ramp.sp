@@ -48,7 +48,9 @@ XSLOW INR GSR GSR GSR GSR TRACKR FILR OUTQR VDDAR VDDDR rig_slow
 .control
 optran 1 1 1 10n 10u 0
 save v(vdda) v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xqa.mon) v(xqs.mon) v(xrig.xch.xfe.is) v(xrig.xch.xfe.xss.ndc)
-tran 0.2n 6.9u 0 0.4n
+* A largest step of 0.45 ns: at 0.4 ns the run with slow transistors at 3.0 V and 85 C stopped
+* with a timestep too small at a falling clock edge 1.15 us after the release
+tran 0.2n 6.9u 0 0.45n
 wrdata wakeup_ramp.txt v(vdda) v(xrig.pd) v(trig) v(ready) v(outq) v(xrig.hold) v(xqa.mon) v(xqs.mon) v(xrig.xch.xfe.is) v(xrig.xch.xfe.xss.ndc)
 
 alterparam part=2

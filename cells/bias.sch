@@ -97,6 +97,11 @@ the wake settles} 4810 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5110 1430 0 0 {name=MBYH w=2u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 T {bypasses the VHALF filter while
 FILT_H is low} 5277 1405 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5110 1880 0 0 {name=MBYD w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {half-size dummy on VHALF, driven
+the other way: takes back the
+bypass switch's channel charge and
+edge coupling at FILT_H} 5277 1855 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2300 2750 0 0 {name=CPG C=50f model=cparasitic spiceprefix=X}
 T {mirror gate line} 2390 2725 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1590 1190 0 0 {name=MOKV w=2u l=0.4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
@@ -552,3 +557,17 @@ N 2300 2720 2300 2690 {lab=PG}
 N 2300 2780 2300 2810 {lab=VDDA}
 C {lab_pin.sym} 2300 2690 0 1 {name=l127 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 2300 2810 0 1 {name=l128 sig_type=std_logic lab=VDDA}
+N 5130 1880 5210 1880 {lab=VSSA}
+C {lab_pin.sym} 5130 1850 0 1 {name=l129 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 5130 1910 0 1 {name=l130 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 5090 1880 0 0 {name=l131 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 5210 1880 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3530 1880 0 0 {name=MBYRD w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {half-size dummy on VREFF, driven
+the other way: takes back the
+bypass switch's charge at FILT_H} 3697 1855 0 0 0.2 0.2 {}
+N 3550 1880 3630 1880 {lab=VSSA}
+C {lab_pin.sym} 3550 1850 0 1 {name=l133 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 3550 1910 0 1 {name=l134 sig_type=std_logic lab=VREFF}
+C {lab_pin.sym} 3510 1880 0 0 {name=l135 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 3630 1880 0 1 {name=l136 sig_type=std_logic lab=VSSA}

@@ -110,11 +110,12 @@ T {wake pair, 0.6 V overdrive at 8
 uA: a wide input range, 27 uS} -103 1205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 170 1230 0 0 {name=MSN w=4u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 T {wake pair, senses the DC return} 337 1205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -270 990 0 0 {name=MLA w=4u l=8u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
-T {wake load diode, strong inversion
-like the pair so its offset counts
-little} -155 965 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 170 990 0 0 {name=MLB w=4u l=8u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -270 990 0 0 {name=MLA w=8u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
+T {wake load diode, wide for its length:
+1.2 to 1.3 V across it, so the pair's
+drains sit above their triode edge
+with VDDA at 3.0 V and 85 C} -155 965 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 170 990 0 0 {name=MLB w=8u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X m=1}
 T {wake load: the node above its
 return pushes PG up, less source
 current} 285 965 0 0 0.2 0.2 {}
@@ -498,3 +499,12 @@ C {lab_pin.sym} 670 3320 0 1 {name=l107 sig_type=std_logic lab=NDC}
 C {lab_pin.sym} 670 3440 0 1 {name=l108 sig_type=std_logic lab=VREFF}
 C {lab_pin.sym} 630 3380 0 0 {name=l109 sig_type=std_logic lab=EN_L}
 C {lab_pin.sym} 750 3380 0 1 {name=l110 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 3640 0 0 {name=MOWD w=0.5u l=0.5u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {half-size dummy on PG, driven the
+other way: takes back the wake
+output switch's charge at FILT_H} 817 3615 0 0 0.2 0.2 {}
+N 670 3640 750 3640 {lab=VSSA}
+C {lab_pin.sym} 670 3610 0 1 {name=l111 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 670 3670 0 1 {name=l112 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 630 3640 0 0 {name=l113 sig_type=std_logic lab=FILT_H}
+C {lab_pin.sym} 750 3640 0 1 {name=l114 sig_type=std_logic lab=VSSA}

@@ -187,3 +187,12 @@ C {lab_pin.sym} 2000 670 0 1 {name=l43 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2000 790 0 1 {name=l44 sig_type=std_logic lab=VSSA}
 C {lab_pin.sym} 2210 670 0 1 {name=l45 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 2210 790 0 1 {name=l46 sig_type=std_logic lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 1230 0 0 {name=MNZD w=1u l=0.45u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+T {half-size dummy on VHALF, driven
+the other way: takes back the reset
+switch's charge at ARM_H} 2247 1205 0 0 0.2 0.2 {}
+N 2100 1230 2180 1230 {lab=VSSA}
+C {lab_pin.sym} 2100 1200 0 1 {name=l47 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 2100 1260 0 1 {name=l48 sig_type=std_logic lab=VHALF}
+C {lab_pin.sym} 2060 1230 0 0 {name=l49 sig_type=std_logic lab=ARM_H}
+C {lab_pin.sym} 2180 1230 0 1 {name=l50 sig_type=std_logic lab=VSSA}

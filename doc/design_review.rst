@@ -403,3 +403,9 @@ of a clean clone (findings R1 to R8), and the repairs proposed for them by hand 
      - serious
      - NDC and IS tied to VREFF in sleep, NDC follower at 20 uA.
      - the ``wakeup_ramp`` rows
+   * - 52
+     - At 3.0 V and 85 C the slow servo's wake pair falls into triode; the first pulse after READY
+       holds 88% off with slow transistors.
+     - serious
+     - Wider wake load diode; half-size dummies on the switches that open at FILT_H.
+     - the ``hot_low_supply`` rows
