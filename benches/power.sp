@@ -34,8 +34,9 @@ let kelvin = $temp + 273.15
 if kelvin > 299.65 and kelvin < 300.65
 alterparam awake=1
 reset
-* A largest step of 0.5 ns: with 1 ns the second wake stopped at a clock edge with a timestep too small
-tran 1n 5u 0 0.5n
+* A largest step of 0.4 ns: with 1 ns, and with 0.5 ns since the dummies on the switches of FILT_H,
+* the second wake stopped at a clock edge with a timestep too small
+tran 1n 5u 0 0.4n
 let power = -(i(vdda) * v(vdda) + i(vddd) * v(vddd)) * 1e3
 meas tran p_code0_mw avg power from=1.5u to=2.4u
 meas tran p_code15_mw avg power from=3.8u to=4.9u
