@@ -145,8 +145,12 @@ Operating conditions
 PD must stay high until VDDA has reached its final value. The VDDA monitor keeps BIAS_OK, and so
 READY, low while VDDA ramps. In sleep both shapers' RC cells are held at a fixed level, so the
 first wake after power-up is like any other: with PD released 0.75 us after both supplies have
-ramped from 0 V, the first 160 fC pulse after READY holds within 4% of a settled one at every
-corner. A gain code set while READY is high takes effect at the next wake.
+ramped from 0 V, the first 160 fC pulse after READY holds within 2.3% of a settled one at every
+corner, and within 0.6% at 3.0 V and 85 C with typical and slow transistors (the whole sign-off).
+A pulse 20 ns after READY holds within 2.4% of a settled one at each of the twelve crossings of 3.0
+and 3.6 V with -20 and 85 C for typical, slow and fast transistors (scratch runs of the wake-up
+deck on commit e765a65). With slow transistors at 3.6 V and -20 C, READY comes one clock later,
+1.85 us after the release. A gain code set while READY is high takes effect at the next wake.
 
 Electrical characteristics
 --------------------------

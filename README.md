@@ -24,12 +24,13 @@ sequencer uses sg13g2_stdcell at 1.08 to 1.32 V.
 
 ## Results
 
-Figures from the whole sign-off of a clean clone of commit a68fbe6 (`.ci/run` with an empty HOME,
+Figures from the whole sign-off of a clean clone of commit b8b100d (`.ci/run` with an empty HOME,
 every corner, 8 mismatch samples where a row has samples), unless the row says otherwise. The
-sign-off ended SIGNOFF PASS for the preamplifier and SIGNOFF OPEN for the channel, with only the
-row of `signoff/pending` failing, and caught all four planted faults. The clone had nothing beside
-it, so the lock comparison was not applicable there; the whole sign-off of the same circuit in the
-work tree, with the shared lock beside it, passed the lock. The preamplifier is simulated from
+sign-off ended SIGNOFF PASS for the preamplifier and SIGNOFF PASS for the channel, with every row
+met, and caught all four planted faults; the open items of `signoff/pending` are parts of the
+specification not built yet, which the sign-off does not judge. The clone had nothing beside it,
+so the lock comparison was not applicable there; `signoff lock` in the work tree, with the shared
+lock beside it, passed for the same commit. The preamplifier is simulated from
 its extracted layout (capacitance only) in every channel bench; every other block is simulated from
 its schematic with estimated wire loads. `doc/datasheet.rst` has the same figures as a table over
 the corners, with the curves.
@@ -37,16 +38,17 @@ the corners, with the curves.
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | trigger_fires_50fc, trigger_quiet_15fc | 1 and 0 pulses | 1 and 0 in all 24 runs | trigger, every corner, 8 samples | met |
-| threshold_over_noise | 5 sigma | 21.5 to 24.3 sigma at tt, 19.3 sigma worst (fast_hot) | trigger, every corner, 8 samples | met |
+| threshold_over_noise | 5 sigma | 21.6 to 23.6 sigma at tt, 19.5 sigma worst (fast_hot) | trigger, every corner, 8 samples | met |
 | fast_enc | 2 fC | 1.04 to 1.16 fC at tt, 1.21 fC worst (slow_cold, 85 C) | enc, every corner at -20, 27, 85 C | met |
 | input_impedance | 500 ohm | 196 to 210 ohm at tt, 227 ohm worst (slow_cold, 85 C) | zin, every corner at -20, 27, 85 C, extracted preamplifier | met |
-| gain_code_linearity | 2% | 0.25 to 0.50% at tt, 0.54% worst | gaincode, every corner, 8 samples | met |
+| gain_code_linearity | 2% | 0.24 to 0.47% at tt, 0.56% worst (slow_cold) | gaincode, every corner, 8 samples | met |
 | slow_nonlinearity | 2% FS | 0.34% FS at tt, 0.64% FS worst (slow_cold) | linearity, every corner | met |
 | wakeup_time | 2 us | 1.85 us at every corner (READY 1.65 us after release) | wakeup, every corner | met |
-| wakeup_settled | 5% | 1.2% at tt, 0.03% at slow_cold, 3.6% at fast_hot | wakeup, every corner | met |
+| wakeup_settled | 5% | 0.40% at tt, 0.15% at slow_cold, 0.73% at fast_hot | wakeup, every corner | met |
 | wakeup_ramp_time (own row) | 2 us | 1.85 us at every corner | wakeup_ramp, every corner | met |
-| wakeup_ramp_settled (own row) | 5% | 1.1% at tt, 0.58% at slow_cold, 3.5% at fast_hot | wakeup_ramp, every corner | met |
-| wakeup_ramp_against_awake (own row) | 5% | 0.91% at tt, 0.58% at slow_cold, 1.4% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp_settled (own row) | 5% | 0.41% at tt, 2.2% at slow_cold, 0.83% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp_against_awake (own row) | 5% | 0.87% at tt, 1.2% at slow_cold, 0.42% at fast_hot | wakeup_ramp, every corner | met |
+| wakeup_ramp at 3.0 V and 85 C: time, settled, trigger (own rows) | 2 us, 5%, 1 pulse | 1.85 us; 0.52% (typical), 0.46% (slow transistors); 1 | wakeup_ramp, tt and slow_cold at 3.0 V and 85 C | met |
 | quiet_before_ready | 0 events | 0 at every corner | wakeup, every corner | met |
 | trigger_right_after_ready (own row) | 1 pulse | 1 at every corner | wakeup, every corner | met |
 | power_active | 5 mW | 3.90 mW (the larger of codes 0 and 15) | power, tt | met |
@@ -55,36 +57,47 @@ the corners, with the curves.
 | phase margins (input, fast, slow, bias) | 45 deg | 59.2, 115.5, 64.5 and 83.0 deg at tt; worst 56.5 (input loop, fast_hot) | stability, every corner | met |
 | fast servo margin, awake and wake mode (own rows) | 45 deg | 85.8 and 59.5 deg at tt; worst 81.2 and 58.6 deg (fast_hot) | stability, every corner | met |
 | slow servo margin, awake (own row) | 45 deg | 63.1 deg at tt, 63.0 deg worst | stability, every corner | met |
-| slow servo margin, wake mode (own row) | 45 deg | 43.7 deg at tt, 47.9 at slow_cold, 40.9 at fast_hot | stability, every corner | open |
-| model_agreement | 3% | 1.50% at tt, 1.38% at slow_cold, 0.81% at fast_hot | model, every corner | met |
+| slow servo margin, wake mode (own row) | 45 deg | 48.5 deg at tt, 50.0 at slow_cold, 46.2 at fast_hot | stability, every corner | met |
+| model_agreement | 3% | 1.50% at tt, 1.39% at slow_cold, 0.86% at fast_hot | model, every corner | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | seqbench (Icarus, N_WAKE 3, 4, 6, 9) | met |
 | logic_routed and slacks | 0 violations, 0 ns | 0 violations; setup 9.25 and 9.68 ns, hold 0.391 and 0.119 ns (slow, fast Liberty) | seqflow | met |
 | preamp_input_impedance (`signoff/preamp.toml`) | 500 ohm | 182 to 227 ohm | preamp_zin, drawn preamplifier, every corner at -20, 27, 85 C | met |
 
 The stretch rows gate nothing: ENC reaches 1.00 to 1.21 fC against the stretch 1 fC, and the
-wake-up 1.85 us against 1 us. In every sample of the trigger bench IF sits 63 mV under to 40 mV
-over its return at code 0 and 175 mV under to 55 mV over it at code 15, NDC at 2.03 to 2.20 V, and
+wake-up 1.85 us against 1 us. In every sample of the trigger bench IF sits 63 mV under to 49 mV
+over its return at code 0 and 167 mV under to 48 mV over it at code 15, NDC at 2.02 to 2.20 V, and
 the fast amplifier's pair device 0.54 to 0.71 V above its saturation voltage at both codes. IS sits
-within -2.3 to +9.7 mV of its return at codes 0 and 15 in every sample of the gain-code bench, at
-its wake-mode operating point; the samples above +3.5 mV are all at slow_cold. The first pulse
+within -2.9 to +0.8 mV of its return at codes 0 and 15 in every sample of the gain-code bench, at
+its wake-mode operating point. The first pulse
 after READY of the `wakeup_ramp` bench triggers at every corner. The
 trigger, noise, input-impedance, gain-code and stability benches still reach some operating points
 only through the transient fallback (`operating_point`).
 
-Rows marked open are listed, with their reasons, in `signoff/pending`.
+No row is open; `signoff/pending` lists the parts of the specification not built yet, with their
+reasons.
 
 The slow shaper's RC cell is set by a DC servo: a wake stage drives the source's gate through a
 series resistor into an integrating capacitor until FILT_H, and a 6 nA hold stage integrates on the
 same capacitor after it, so no standing current flows in the cell's resistor and IS sits within a
-few millivolts of its return in every sample. Its integrating capacitor is 0.94 pF, so the wake
-loop has settled when FILT_H hands over to the hold stage. In sleep a switch ties NDC, and through
+few millivolts of its return in every sample. Its integrating capacitor is 0.94 pF, and the wake
+stage's load diodes are wide for their length, so that its pair stays out of triode with VDDA at
+3.0 V and 85 C; the wake loop has settled within 2 mV of its return when FILT_H hands over to the
+hold stage. Each switch that opens at FILT_H on a reference or on the servo's gate (the bypasses of
+the VREFF and VHALF filters, the track-and-hold's reset switch on VHALF and the wake stage's output
+switch) has a half-size dummy driven the other way, which takes back its charge. In sleep a switch ties NDC, and through
 R1 IS, to VREFF, 0.8 to 1 V under the return, so every wake starts from the same state whatever
 the supplies and leakage did before. The NDC follower runs at 20 uA, twice what R1 draws with IS
 at VSSA, so NDC comes up ahead of the cell's source and the wake pair always has its inputs in
-range. The first pulse after READY holds within 4% of the settled pulse at every corner, after a
-wake from the sleep point (`wakeup`) and after a wake 0.75 us after both supplies ramp from 0 V
-(`wakeup_ramp`, whose pulse 5 us after the release holds within 1.4% of the same charge in the
-awake slow path).
+range. The first pulse after READY holds within 2.3% of the settled pulse at every corner, after
+a wake from the sleep point (`wakeup`) and after a wake 0.75 us after both supplies ramp from 0 V
+(`wakeup_ramp`, whose pulse 5 us after the release holds within 1.3% of the same charge in the
+awake slow path), and within 0.6% after the ramp at 3.0 V and 85 C with typical and slow
+transistors. In scratch runs of the wake-up deck on commit e765a65 with the pulse 20 ns after
+READY, it holds within 0.13 to 2.4% of the settled one at each of the twelve crossings of 3.0 and
+3.6 V with -20 and 85 C for typical, slow (wcs passives) and fast (bcs passives) transistors, with
+IS within 1.9 mV of its return at FILT_H. With slow transistors at 3.6 V and -20 C READY comes one
+clock later there, 1.85 us after the release, so that pulse is held 1.97 us after it
+(`worst_clock_phase`).
 
 The fast shaper's servo has a single stage with a finite loop gain, because its loop need not be
 exact: FAST's baseline is set by the amplifier, and IF only has to stay near its return and hold
@@ -157,33 +170,33 @@ design with the same preamplifier nodes (within 1 mV) and were not measured agai
 
 ### CPU time
 
-The clean-clone run of commit e58dfde on this 8-core machine took 23.4 minutes and 127.9
+The clean-clone run of commit b8b100d on this 8-core machine took 21.1 minutes and 128.2
 CPU-minutes (user and system time of `.ci/run` by `/usr/bin/time`, the build included), within the
 150 CPU-minutes that the project allows itself but over the 100 that it aims at (`cpu_budget`).
-Its figures are those of the run of commit a68fbe6, with the same circuit and benches, which took
-156.0 CPU-minutes earlier on the same day, so a run varies by about a fifth with the machine. The
-minutes of each bench are the wall times of its runs, each a single-threaded ngspice or tool on its
-own core, summed from the run folders of the sign-off of e58dfde; nothing else ran on the machine
-meanwhile.
+Runs of the same benches have varied by about a fifth with the machine (127.9 and 156.0
+CPU-minutes for two commits with one circuit). The minutes of each bench are the wall times of its
+runs, each a single-threaded ngspice or tool on its own core, summed from the run folders of that
+sign-off; nothing else ran on the machine meanwhile. The planted faults took 4.4 minutes of wall
+time (signoff's own count), most of it the trigger bench's 24 runs under the first fault (8.5
+minutes summed).
 
 | Bench | Runs in a whole sign-off | Minutes | Minutes a run |
 |---|---|---|---|
-| gaincode | 24 (3 corners, 8 samples) | 37.1 | 1.55 |
-| wakeup | 3 | 18.2 | 6.1 |
-| trigger | 24 (3 corners, 8 samples) | 13.1 | 0.55 |
-| wakeup_ramp | 3 | 12.3 | 4.1 |
-| channel | 3 | 11.8 | 3.9 |
-| trigger under the planted fault | 24 | 6.4 | 0.27 |
-| preamp_zin (`signoff/preamp.toml`) | 9 | 5.5 | 0.61 |
-| enc | 9 (3 corners, 3 temperatures) | 5.3 | 0.59 |
-| power | 4 | 4.6 | 1.2 |
-| stability | 3 | 3.6 | 1.2 |
-| linearity | 3 | 3.3 | 1.1 |
-| model | 3 | 2.1 | 0.70 |
-| model under the planted fault | 3 | 2.0 | 0.67 |
-| zin | 9 (3 corners, 3 temperatures) | 1.3 | 0.14 |
+| gaincode | 24 (3 corners, 8 samples) | 37.9 | 1.58 |
+| wakeup_ramp | 5 (3 corners, and tt and slow_cold at 3.0 V and 85 C) | 19.0 | 3.8 |
+| wakeup | 3 | 16.5 | 5.5 |
+| trigger | 24 (3 corners, 8 samples) | 11.3 | 0.47 |
+| channel | 3 | 11.0 | 3.7 |
+| trigger under the planted fault | 24 | 8.5 | 0.35 |
+| power | 4 | 4.8 | 1.2 |
+| enc | 9 (3 corners, 3 temperatures) | 4.3 | 0.48 |
+| linearity | 3 | 3.0 | 0.99 |
+| stability | 3 | 2.6 | 0.85 |
+| preamp_zin (`signoff/preamp.toml`) | 9 | 2.3 | 0.26 |
+| model | 3 | 2.2 | 0.74 |
+| zin | 9 (3 corners, 3 temperatures) | 1.1 | 0.12 |
 | seqflow | 1 | 0.9 | 0.9 |
-| seqbench, and under the planted fault | 2 | under 0.1 | |
+| seqbench | 1 | under 0.1 | |
 
 The trigger, noise and input-impedance benches reach some operating points through the 30 us
 transient fallback that the fast servo needs. The wake-up, wake-up-after-ramp and channel benches

@@ -56,20 +56,20 @@ tau_pole > tau`, since otherwise the cell and the pole can trade places with the
 fits worse, because the slow servo ends the tail in a ramp rather than an exponential.
 
 `slow_error_pct` compares the held amplitudes of steps 1 and 5, each less its own run without
-charge. The runs without charge hold a pedestal of -0.7 mV in the circuit and +4.7 mV on the model
+charge. The runs without charge hold a pedestal of -6.4 mV in the circuit and +3.7 mV on the model
 at tt, against 35 mV of signal. It comes from what settles after FILT_H: the bias lines in both
 paths, and the slow servo's handover, which the model leaves out, in the circuit only. Left in,
-the 5.4 mV between the two pedestals would be 15% of the signal.
+the 10.1 mV between the two pedestals would be 29% of the signal.
 
 ## Results
 
-From the `model` bench at each corner in the clean-clone sign-off of commit a68fbe6.
+From the `model` bench at each corner in the clean-clone sign-off of commit b8b100d.
 
 | Corner | Held for 160 fC, circuit | Held, model | slow_error_pct | CPU time of a run |
 |---|---|---|---|---|
-| tt | 35.03 mV | 35.56 mV | 1.50% | 64 s |
-| slow_cold | 31.29 mV | 31.72 mV | 1.38% | 77 s |
-| fast_hot | 36.79 mV | 37.09 mV | 0.81% | 58 s |
+| tt | 35.04 mV | 35.57 mV | 1.50% | 41 s |
+| slow_cold | 31.48 mV | 31.91 mV | 1.39% | 48 s |
+| fast_hot | 36.78 mV | 37.10 mV | 0.86% | 43 s |
 
 | Fitted parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -77,8 +77,8 @@ From the `model` bench at each corner in the clean-clone sign-off of commit a68f
 | `gain`, `copy_fast` | 1.050, 0.989 | 1.057, 0.984 | 1.028, 0.991 |
 | `f_mirror`, `q_mirror` | 85.6 MHz, 0.60 | 87.1 MHz, 0.60 | 81.3 MHz, 0.60 |
 | slow copy: standing current, output resistance | 27.8 uA, 576 kohm | 25.4 uA, 571 kohm | 30.9 uA, 587 kohm |
-| slow `K`, `r_cell` | 46.6 kohm, 304 kohm | 45.4 kohm, 428 kohm | 46.0 kohm, 221 kohm |
-| slow `tau_cell`, `tau_zero`, `tau_pole`, `tau` | 1310, 182, 85, 38.0 ns | 2000, 292, 147, 41.5 ns | 872, 128, 38, 37.8 ns |
+| slow `K`, `r_cell` | 46.3 kohm, 314 kohm | 46.0 kohm, 431 kohm | 45.9 kohm, 225 kohm |
+| slow `tau_cell`, `tau_zero`, `tau_pole`, `tau` | 1353, 185, 86, 37.9 ns | 2000, 285, 145, 41.5 ns | 885, 128, 38, 37.8 ns |
 | slow fit, rms residual over the peak | 0.71% | 0.73% | 1.05% |
 | fast `K`, `tau_cell`, `tau` | 254 kohm, 254 ns, 26.0 ns | 269 kohm, 321 ns, 29.7 ns | 240 kohm, 190 ns, 22.6 ns |
 | fast fit, rms residual over the peak | 1.58% | 1.22% | 2.27% |
