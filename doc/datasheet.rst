@@ -174,7 +174,7 @@ Beside the table, the fast-path ENC against the detector capacitance at tt and 2
 Typical curves
 --------------
 
-The curves come from ``make datasheet-curves`` on commit a68fbe6, which runs the benches at tt and
+The curves come from ``make datasheet-curves`` on commit 5c743d0, which runs the benches at tt and
 plots their output with ``measure/plots.py``. The layout picture is made by ``layout/plot.py``.
 
 .. image:: pulses.png
